@@ -1,0 +1,119 @@
+# ===========================================================================
+# cancel.py    Cancel bench: characterise, pick codes, run the canceller
+# ===========================================================================
+
+import cmath
+import math
+import sys
+from pathlib import Path
+
+from fultap import model, ngspice, tapchar, tone
+
+TONE_HZ = 5e6
+FULL_SCALE = 31
+
+# canceller run, seconds
+SWITCH = 300e-9
+STOP = 560e-9
+PERIOD = 1 / TONE_HZ
+
+
+# ---------------------------------------------------------------------------
+# Summing-node transimpedance
+# ---------------------------------------------------------------------------
+
+def transimpedance(folder):
+    """OUT over the differential current of the channel's injection at 5 MHz."""
+    ngspice.run("benches/tia_ac.sp", folder, "tia_ac")
+    return read_transimpedance(Path(folder) / "tia_ac.txt", TONE_HZ)
+
+
+def read_transimpedance(path, frequency):
+    frequency_column, real, imaginary = tone.read_complex(path)
+    index = min(range(len(frequency_column)), key=lambda n: abs(frequency_column[n] - frequency))
+    if abs(frequency_column[index] - frequency) > 1e3:
+        raise tone.MeasureError(f"{path}: no point at {frequency:g} Hz")
+    z = complex(real[index], imaginary[index])
+    if z.real <= 0:
+        raise tone.MeasureError(f"{path}: transimpedance {z:.4g} has the wrong sign for OUTP - OUTN = Rf (ISUMP - ISUMN)")
+    return z
+
+
+# ---------------------------------------------------------------------------
+# Channel and codes
+# ---------------------------------------------------------------------------
+
+def channel_settings(channel, taps, z):
+    """Injection transconductance and line delay for each path, so that at OUT
+    each path is gain x G_FS, delayed by its delay after the code-0 latency."""
+    full_scale, latency_ns = taps[0]
+    settings = []
+    for number, (gain, delay_ns) in enumerate(channel, 1):
+        line_ns = latency_ns + delay_ns + cmath.phase(z) / (2 * math.pi * TONE_HZ) * 1e9
+        if line_ns <= 0:
+            raise ValueError(f"path {number}: line delay {line_ns:.3f} ns is not positive")
+        settings += [(f"gpath{number}", f"{gain * full_scale / (2 * abs(z)):.6e}"), (f"tpath{number}", f"{line_ns:.5f}n")]
+    return settings
+
+
+def code_settings(pick):
+    settings = []
+    for tap, (delay, code) in enumerate(zip(pick.delay_codes, pick.weight_codes)):
+        magnitude = abs(code)
+        settings.append((f"dsel{tap}", str(delay)))
+        settings += [(f"code{tap}_b{bit}", str((magnitude >> bit) & 1)) for bit in range(5)]
+        settings.append((f"code{tap}_b5", str(int(code < 0))))
+    return settings
+
+
+# ---------------------------------------------------------------------------
+# Cancellation
+# ---------------------------------------------------------------------------
+
+def cancellation(path, switch=SWITCH, stop=STOP):
+    """Tone at OUT with the canceller off (before switch) and on (at the end)."""
+    time, (transmit, out) = tone.read_columns(path, 2)
+    off_start, on_start = switch - PERIOD - 20e-9, stop - PERIOD
+    reference_off = tone.component(time, transmit, TONE_HZ, off_start)
+    reference_on = tone.component(time, transmit, TONE_HZ, on_start)
+    off = tone.component(time, out, TONE_HZ, off_start) / reference_off
+    on = tone.component(time, out, TONE_HZ, on_start) / reference_on
+    if abs(off) == 0 or abs(on) == 0:
+        raise tone.MeasureError(f"{path}: no tone at OUT")
+    return off, on
+
+
+def main():
+    env = ngspice.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+
+    taps = tapchar.characterise(folder)
+    for code, (gain, delay_ns) in enumerate(taps):
+        print(f"tap_gain_code{code} = {gain:.5f}")
+        print(f"tap_latency_code{code}_ns = {delay_ns:.4f}")
+
+    z = transimpedance(folder)
+    print(f"channel_z_ohm = {abs(z):.2f}")
+    print(f"channel_z_deg = {math.degrees(cmath.phase(z)):.3f}")
+
+    picked = model.pick(folder / "model", taps, model.CHANNEL_A)
+    for tap, (delay, code) in enumerate(zip(picked.delay_codes, picked.weight_codes)):
+        print(f"tap{tap}_dsel = {delay}")
+        print(f"tap{tap}_code = {code}")
+    print(f"model_cancel_5mhz_db = {picked.figures['cancel_5mhz_db']:.2f}")
+
+    overrides = [("tswitch", f"{SWITCH * 1e9:g}n"), ("tstop", f"{STOP * 1e9:g}n")]
+    overrides += code_settings(picked) + channel_settings(model.CHANNEL_A, taps, z)
+    ngspice.run("benches/canceller.sp", folder, "canceller", overrides)
+    off, on = cancellation(folder / "canceller.txt")
+    print(f"off_gain = {abs(off):.5f}")
+    print(f"on_gain = {abs(on):.6f}")
+    print(f"cancel_db = {20 * math.log10(abs(off) / abs(on)):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, tone.MeasureError, model.ModelError, ValueError) as error:
+        print(f"cancel: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,70 @@
+# ===========================================================================
+# tone.py    Amplitude and phase of a tone in a sampled waveform
+# ===========================================================================
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform that cannot give the figure asked of it."""
+
+
+# ---------------------------------------------------------------------------
+# Waveform files
+# ---------------------------------------------------------------------------
+
+def read_columns(path, columns):
+    """wrdata output: time and value pairs, one pair per saved vector."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if data.shape[0] < 8 or data.shape[1] != 2 * columns:
+        raise MeasureError(f"{path}: expected {columns} wrdata vectors, found {data.shape[1] / 2:g} in {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-numeric values")
+    return data[:, 0], [data[:, 2 * n + 1] for n in range(columns)]
+
+
+# ---------------------------------------------------------------------------
+# Single-bin Fourier component
+# ---------------------------------------------------------------------------
+
+def component(time, value, frequency, start, periods=1):
+    """Complex amplitude of exp(j w t) over whole periods from start.
+
+    The waveform is resampled on a uniform grid first, because ngspice's
+    time steps are not uniform. A sine A sin(w t + phi) gives A exp(j (phi - pi/2)).
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if frequency <= 0 or periods < 1:
+        raise MeasureError("frequency and periods must be positive")
+    stop = start + periods / frequency
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    count = 512 * periods
+    grid = start + np.arange(count) * (stop - start) / count
+    sampled = np.interp(grid, time, value)
+    return 2.0 * np.mean(sampled * np.exp(-2j * math.pi * frequency * grid))
+
+
+def delay_of(reference, response, frequency):
+    """Delay of response behind reference from their phases, in seconds, in (-T/2, T/2]."""
+    angle = np.angle(response / reference)
+    return -angle / (2 * math.pi * frequency)
+
+
+def read_complex(path):
+    """wrdata output of one complex AC vector: frequency, real, imaginary."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: expected frequency, real and imaginary columns")
+    return data[:, 0], data[:, 1], data[:, 2]

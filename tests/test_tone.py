@@ -1,0 +1,59 @@
+# ===========================================================================
+# test_tone.py    Tone amplitude, phase and delay measurement
+# ===========================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from fultap import tone
+
+FREQUENCY = 5e6
+
+
+def sine(amplitude, delay, step=0.37e-9, stop=500e-9):
+    time = np.cumsum(np.full(int(stop / step), step)) - step
+    time += 0.1e-9 * np.sin(np.arange(time.size))
+    time = np.sort(time)
+    return time, amplitude * np.sin(2 * math.pi * FREQUENCY * (time - delay))
+
+
+def test_amplitude_and_delay_known():
+    time, reference = sine(0.1, 0.0)
+    _, delayed = sine(0.05, 3.125e-9)
+    a = tone.component(time, reference, FREQUENCY, 50e-9)
+    b = tone.component(time, delayed, FREQUENCY, 50e-9)
+    assert abs(abs(a) - 0.1) < 1e-4
+    assert abs(abs(b) / abs(a) - 0.5) < 1e-3
+    assert abs(tone.delay_of(a, b, FREQUENCY) - 3.125e-9) < 1e-12
+
+
+def test_sign_of_delay():
+    time, reference = sine(0.1, 0.0)
+    _, early = sine(0.1, -2e-9)
+    a = tone.component(time, reference, FREQUENCY, 50e-9)
+    b = tone.component(time, early, FREQUENCY, 50e-9)
+    assert tone.delay_of(a, b, FREQUENCY) == pytest.approx(-2e-9, abs=1e-12)
+
+
+def test_inverted_tone_is_half_a_period_off():
+    time, reference = sine(0.1, 0.0)
+    a = tone.component(time, reference, FREQUENCY, 50e-9)
+    b = tone.component(time, -reference, FREQUENCY, 50e-9)
+    assert abs(abs(tone.delay_of(a, b, FREQUENCY)) - 100e-9) < 1e-12
+
+
+def test_window_outside_waveform_fails():
+    time, reference = sine(0.1, 0.0)
+    with pytest.raises(tone.MeasureError):
+        tone.component(time, reference, FREQUENCY, 400e-9)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1\n1e-9 nan\n")
+    with pytest.raises(tone.MeasureError):
+        tone.read_columns(path, 1)
+    with pytest.raises(tone.MeasureError):
+        tone.read_columns(tmp_path / "missing.txt", 1)
