@@ -1,0 +1,31 @@
+FULTAP whole-macro power from both supplies
+* ---------------------------------------------------------------------------
+* power.sp    Whole-macro supply power in normal operation
+* ---------------------------------------------------------------------------
+
+.include macro_bench.sp
+
+* four taps active at mixed codes and delays
+.param codeoff0=9 codeoff1=26 codeoff2=-22 codeoff3=-2
+.param tstop = 140n
+
+.options method=gear reltol=1e-4
+.tran 20p {tstop} 0 50p
+
+.control
+set num_threads=1
+save i(vdda) i(vddd) v(vdda) v(vddd)
+run
+
+* average over 25 clock periods after the start-up transient
+meas tran analog_ma  avg i(vdda) from=61.875n to=140n
+meas tran digital_ma avg i(vddd) from=61.875n to=140n
+let analog_mw  = -1000 * analog_ma  * v(vdda)[0]
+let digital_mw = -1000 * digital_ma * v(vddd)[0]
+echo "analog_mw = $&analog_mw"   > power.txt
+echo "digital_mw = $&digital_mw" >> power.txt
+print analog_mw digital_mw
+rusage totaltime
+.endc
+
+.end

@@ -1,0 +1,34 @@
+# ===========================================================================
+# model_bench.py    Model bench: cancellation of channels A and B
+# ===========================================================================
+
+import sys
+from pathlib import Path
+
+from fultap import model, ngspice, tapchar, tone
+
+CHANNELS = {"a": model.CHANNEL_A, "b": model.CHANNEL_B}
+
+
+def main():
+    folder = Path(ngspice.environment()["SIGNOFF_DIR"])
+    taps = tapchar.characterise(folder)
+
+    worst = {}
+    for band in (10, 20):
+        for name, channel in CHANNELS.items():
+            result = model.pick(folder / f"model_{name}_{band}", taps, channel, fit_mhz=band)
+            figure = result.figures[f"cancel_{band}mhz_db"]
+            print(f"channel_{name}_{band}mhz_db = {figure:.2f}")
+            worst[band] = min(worst.get(band, figure), figure)
+
+    print(f"cancel_10mhz_db = {worst[10]:.2f}")
+    print(f"cancel_20mhz_db = {worst[20]:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, tone.MeasureError, model.ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,35 @@
+# ===========================================================================
+# trim_bench.py    Trim bench: one mismatch sample through production trim
+# ===========================================================================
+
+import sys
+from pathlib import Path
+
+from fultap import ngspice, tapgain, tone, trim
+
+NOMINAL = 1.0
+TOLERANCE = 0.02
+
+
+def main():
+    folder = Path(ngspice.environment()["SIGNOFF_DIR"])
+
+    before = abs(tapgain.run(folder, trim.REFERENCE_CODE, "gain_trim8"))
+    code, predicted = trim.pick(before, NOMINAL)
+    after = abs(tapgain.run(folder, code, "gain_trimmed"))
+    error = after / NOMINAL - 1
+
+    print(f"gain_trim8 = {before:.5f}")
+    print(f"trim_code = {code}")
+    print(f"gain_predicted = {predicted:.5f}")
+    print(f"gain_trimmed = {after:.5f}")
+    print(f"error_pct = {100 * error:.3f}")
+    print(f"within_2pct = {int(abs(error) <= TOLERANCE)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, tone.MeasureError, trim.TrimError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,26 @@
+# ===========================================================================
+# trim_range.py    Trim range of tap 0 from codes 0, 8 and 15
+# ===========================================================================
+
+import sys
+from pathlib import Path
+
+from fultap import ngspice, tapgain, tone
+
+
+def main():
+    folder = Path(ngspice.environment()["SIGNOFF_DIR"])
+    low, middle, high = (abs(tapgain.run(folder, code, f"gain_trim{code}")) for code in (0, 8, 15))
+    print(f"gain_trim0 = {low:.5f}")
+    print(f"gain_trim8 = {middle:.5f}")
+    print(f"gain_trim15 = {high:.5f}")
+    print(f"up_pct = {100 * (high / middle - 1):.3f}")
+    print(f"down_pct = {100 * (1 - low / middle):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, tone.MeasureError) as error:
+        print(f"trim range: {error}", file=sys.stderr)
+        sys.exit(1)
