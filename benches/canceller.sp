@@ -8,12 +8,13 @@ FULTAP canceller off then on through the bench channel
 * ===========================================================================
 * Run settings
 * ===========================================================================
-* The cancel bench sets codes and channel after characterising the tap at the
-* same corner; the values here serve a hand run at typical.
+* Codes are zero in stage a and the picked ones in stage b. The cancel bench
+* sets codes and channel after characterising the tap at the same corner; the
+* values here serve a hand run at typical.
 
-.param tswitch = 300n
-.param tstop   = 560n
-.param codeon0=9 codeon1=26 codeon2=-22 codeon3=-2
+.param tswitch1 = 107.5n
+.param tstop    = 190n
+.param code0b=9  code1b=26  code2b=-22  code3b=-2
 
 * channel paths: transconductance per side and line delay
 .param gpath1 = 2.0e-4
@@ -25,7 +26,7 @@ FULTAP canceller off then on through the bench channel
 * Bench channel
 * ===========================================================================
 * Leakage stand-in outside the macro: ideal delay lines from the transmit
-* generator into a mixer-like current source on each summing node.
+* generator into a current source on each summing node, beside the mixer.
 
 ECHIN   chin  0  genp  genn  1
 TPATH1  chin  0  ch1   0  Z0=50 TD={tpath1}
@@ -38,23 +39,16 @@ GP2  0     sump  ch2  0  {gpath2}
 GN1  sumn  0     ch1  0  {gpath1}
 GN2  sumn  0     ch2  0  {gpath2}
 
-* mixer output impedance, 10 kohm and 0.5 pF per side
-VMIX   vmix  0     {0.25*vdd/1.2}
-RMIXP  sump  vmix  10k
-CMIXP  sump  vmix  0.5p
-RMIXN  sumn  vmix  10k
-CMIXN  sumn  vmix  0.5p
-
 * ===========================================================================
 * Run
 * ===========================================================================
 
-.options method=gear reltol=1e-4
 .tran 20p {tstop} 0 50p
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(genp) v(genn)
+optran 1 1 1 0 0 0
 run
 let outd = v(outp) - v(outn)
 let txd  = v(genp) - v(genn)

@@ -6,15 +6,15 @@ FULTAP whole-macro power from both supplies
 .include macro_bench.sp
 
 * four taps active at mixed codes and delays
-.param codeoff0=9 codeoff1=26 codeoff2=-22 codeoff3=-2
+.param code0a=9  code1a=26  code2a=-22  code3a=-2
 .param tstop = 140n
 
-.options method=gear reltol=1e-4
 .tran 20p {tstop} 0 50p
 
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(vdda) v(vddd)
+optran 1 1 1 0 0 0
 run
 
 * average over 25 clock periods after the start-up transient

@@ -5,15 +5,20 @@ FULTAP full-scale gain of tap 0 from one tone
 
 .include macro_bench.sp
 
-.param codeoff0 = 31
-.param dsel0    = 0
-.param tstop    = 260n
+* ===========================================================================
+* Settings
+* ===========================================================================
+* The trim benches set the trim stages and switch times; these serve a hand
+* run at trim 8.
 
-.options method=gear reltol=1e-4
+.param code0a=31 code0b=31 code0c=31
+.param tstop = 107.5n
+
 .tran 20p {tstop} 0 50p
 
 .control
 set num_threads=1
+optran 1 1 1 0 0 0
 save v(outp) v(outn) v(genp) v(genn)
 run
 let outd = v(outp) - v(outn)

@@ -7,15 +7,13 @@ import math
 import sys
 from pathlib import Path
 
-from fultap import model, ngspice, tapchar, tone
+from fultap import model, ngspice, schedule, tapchar, tone
 
 TONE_HZ = 5e6
 FULL_SCALE = 31
 
-# canceller run, seconds
-SWITCH = 300e-9
-STOP = 560e-9
-PERIOD = 1 / TONE_HZ
+# canceller off in the first window, on in the second
+PLAN = schedule.plan(["code"])
 
 
 # ---------------------------------------------------------------------------
@@ -57,27 +55,23 @@ def channel_settings(channel, taps, z):
 
 
 def code_settings(pick):
-    settings = []
+    """Every tap at code 0 in stage a and at its picked code after the switch."""
+    values = {}
     for tap, (delay, code) in enumerate(zip(pick.delay_codes, pick.weight_codes)):
-        magnitude = abs(code)
-        settings.append((f"dsel{tap}", str(delay)))
-        settings += [(f"code{tap}_b{bit}", str((magnitude >> bit) & 1)) for bit in range(5)]
-        settings.append((f"code{tap}_b5", str(int(code < 0))))
-    return settings
+        values[f"dsel{tap}"] = delay
+        values[f"code{tap}"] = [0, code]
+    return schedule.overrides(PLAN, values)
 
 
 # ---------------------------------------------------------------------------
 # Cancellation
 # ---------------------------------------------------------------------------
 
-def cancellation(path, switch=SWITCH, stop=STOP):
-    """Tone at OUT with the canceller off (before switch) and on (at the end)."""
+def cancellation(path, windows=PLAN.windows):
+    """Tone at OUT over TX with the canceller off (first window) and on (second)."""
     time, (transmit, out) = tone.read_columns(path, 2)
-    off_start, on_start = switch - PERIOD - 20e-9, stop - PERIOD
-    reference_off = tone.component(time, transmit, TONE_HZ, off_start)
-    reference_on = tone.component(time, transmit, TONE_HZ, on_start)
-    off = tone.component(time, out, TONE_HZ, off_start) / reference_off
-    on = tone.component(time, out, TONE_HZ, on_start) / reference_on
+    (off, on) = [tone.fit(time, out, TONE_HZ, start, stop - start) / tone.fit(time, transmit, TONE_HZ, start, stop - start)
+                 for start, stop in windows]
     if abs(off) == 0 or abs(on) == 0:
         raise tone.MeasureError(f"{path}: no tone at OUT")
     return off, on
@@ -102,8 +96,7 @@ def main():
         print(f"tap{tap}_code = {code}")
     print(f"model_cancel_5mhz_db = {picked.figures['cancel_5mhz_db']:.2f}")
 
-    overrides = [("tswitch", f"{SWITCH * 1e9:g}n"), ("tstop", f"{STOP * 1e9:g}n")]
-    overrides += code_settings(picked) + channel_settings(model.CHANNEL_A, taps, z)
+    overrides = code_settings(picked) + channel_settings(model.CHANNEL_A, taps, z)
     ngspice.run("benches/canceller.sp", folder, "canceller", overrides)
     off, on = cancellation(folder / "canceller.txt")
     print(f"off_gain = {abs(off):.5f}")

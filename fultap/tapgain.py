@@ -4,26 +4,29 @@
 
 from pathlib import Path
 
-from fultap import ngspice, tone
+from fultap import ngspice, schedule, tone
 
 TONE_HZ = 5e6
-STOP = 260e-9
 
 
-def measure(path, stop=STOP):
-    """|OUT| over |TX| at the tone, over the last whole period."""
+def measure(path, windows):
+    """OUT over TX at the tone, one complex gain per window."""
     time, (transmit, out) = tone.read_columns(path, 2)
-    start = stop - 1 / TONE_HZ
-    reference = tone.component(time, transmit, TONE_HZ, start)
-    response = tone.component(time, out, TONE_HZ, start)
-    if abs(reference) == 0:
-        raise tone.MeasureError(f"{path}: no transmit tone")
-    return response / reference
+    gains = []
+    for start, stop in windows:
+        reference = tone.fit(time, transmit, TONE_HZ, start, stop - start)
+        if abs(reference) == 0:
+            raise tone.MeasureError(f"{path}: no transmit tone from {start:.4g} s")
+        gains.append(tone.fit(time, out, TONE_HZ, start, stop - start) / reference)
+    return gains
 
 
-def run(folder, trim, name):
+def run(folder, name, trims=(8,), dsel=0):
+    """Tap 0 at +31 through one stage per trim code; one gain per stage."""
     folder = Path(folder)
-    ngspice.run("benches/tapgain.sp", folder, name, [("trim0", str(trim))])
+    plan = schedule.plan(["code"] * (len(trims) - 1))
+    settings = schedule.overrides(plan, {"code0": 31, "dsel0": dsel, "trim0": list(trims)})
+    ngspice.run("benches/tapgain.sp", folder, name, settings)
     target = folder / f"{name}.txt"
     (folder / "tapgain.txt").replace(target)
-    return measure(target)
+    return measure(target, plan.windows)

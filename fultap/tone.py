@@ -53,6 +53,30 @@ def component(time, value, frequency, start, periods=1):
     return 2.0 * np.mean(sampled * np.exp(-2j * math.pi * frequency * grid))
 
 
+def fit(time, value, frequency, start, duration):
+    """Complex amplitude of the tone by a least-squares fit over any window.
+
+    Fits A cos + B sin + C to the resampled waveform, so a window shorter than
+    a period still gives amplitude and phase. Windows of whole clock frames
+    keep the sampled-data images and interleaving spurs out of the fit.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    stop = start + duration
+    if frequency <= 0 or duration <= 0:
+        raise MeasureError("frequency and duration must be positive")
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    grid = start + (np.arange(2048) + 0.5) * duration / 2048
+    sampled = np.interp(grid, time, value)
+    phase = 2 * math.pi * frequency * grid
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid)])
+    (a, b, _), *_ = np.linalg.lstsq(basis, sampled, rcond=None)
+    return complex(a, -b)
+
+
 def delay_of(reference, response, frequency):
     """Delay of response behind reference from their phases, in seconds, in (-T/2, T/2]."""
     angle = np.angle(response / reference)

@@ -14,9 +14,9 @@ TOLERANCE = 0.02
 def main():
     folder = Path(ngspice.environment()["SIGNOFF_DIR"])
 
-    before = abs(tapgain.run(folder, trim.REFERENCE_CODE, "gain_trim8"))
+    before = abs(tapgain.run(folder, "gain_trim8", [trim.REFERENCE_CODE])[0])
     code, predicted = trim.pick(before, NOMINAL)
-    after = abs(tapgain.run(folder, code, "gain_trimmed"))
+    after = abs(tapgain.run(folder, "gain_trimmed", [code])[0])
     error = after / NOMINAL - 1
 
     print(f"gain_trim8 = {before:.5f}")

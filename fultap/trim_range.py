@@ -1,5 +1,5 @@
 # ===========================================================================
-# trim_range.py    Trim range of tap 0 from codes 0, 8 and 15
+# trim_range.py    Trim range of tap 0 from codes 8, 15 and 0
 # ===========================================================================
 
 import sys
@@ -10,7 +10,7 @@ from fultap import ngspice, tapgain, tone
 
 def main():
     folder = Path(ngspice.environment()["SIGNOFF_DIR"])
-    low, middle, high = (abs(tapgain.run(folder, code, f"gain_trim{code}")) for code in (0, 8, 15))
+    middle, high, low = (abs(gain) for gain in tapgain.run(folder, "trim_range", [8, 15, 0]))
     print(f"gain_trim0 = {low:.5f}")
     print(f"gain_trim8 = {middle:.5f}")
     print(f"gain_trim15 = {high:.5f}")

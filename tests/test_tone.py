@@ -57,3 +57,20 @@ def test_garbled_file_fails(tmp_path):
         tone.read_columns(path, 1)
     with pytest.raises(tone.MeasureError):
         tone.read_columns(tmp_path / "missing.txt", 1)
+
+
+def test_fit_over_part_of_a_period():
+    time, reference = sine(0.1, 0.0)
+    _, delayed = sine(0.08, 4.7e-9)
+    a = tone.fit(time, reference + 0.02, FREQUENCY, 100e-9, 62.5e-9)
+    b = tone.fit(time, delayed, FREQUENCY, 100e-9, 62.5e-9)
+    assert abs(a) == pytest.approx(0.1, rel=1e-4)
+    assert abs(b) / abs(a) == pytest.approx(0.8, rel=1e-4)
+    assert tone.delay_of(a, b, FREQUENCY) == pytest.approx(4.7e-9, abs=2e-12)
+
+
+def test_fit_agrees_with_component_over_a_period():
+    time, reference = sine(0.1, 1e-9)
+    full = tone.component(time, reference, FREQUENCY, 50e-9)
+    fitted = tone.fit(time, reference, FREQUENCY, 50e-9, 200e-9)
+    assert abs(full - fitted) < 1e-5

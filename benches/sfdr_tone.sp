@@ -1,0 +1,42 @@
+* ---------------------------------------------------------------------------
+* sfdr_tone.sp    Tap 0 at full scale, output wave for SFDR
+* ---------------------------------------------------------------------------
+
+.include benches/macro_bench.sp
+
+* ===========================================================================
+* Run settings
+* ===========================================================================
+* Tap 0 at +31 and delay code 2; the other taps stay at code 0 and load the
+* transmit pins and summing nodes. One whole tone period after 45 ns of
+* settling puts every harmonic of 5 MHz on a bin.
+
+.param code0a   = 31
+.param dsel0a   = 2
+.param tsettle  = 45n
+
+.csparam tstop  = {tsettle + 200n}
+.csparam txcm   = {vtxcm}
+
+* ===========================================================================
+* Run
+* ===========================================================================
+* One analysis only: Icarus cannot be loaded a second time in one ngspice
+* process, so a second tran or an op before it leaves the phase generator
+* without ports.
+
+.control
+set num_threads=1
+
+* a failed operating point stops the run instead of falling back to a transient one
+optran 1 1 1 0 0 0
+
+save v(outp) v(outn)
+tran 0.1n $&tstop 0 50p
+let outd = v(outp) - v(outn)
+if txcm gt 0.175
+  wrdata sfdr_cm200 outd
+else
+  wrdata sfdr_cm150 outd
+end
+.endc

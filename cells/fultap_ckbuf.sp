@@ -1,0 +1,51 @@
+* ---------------------------------------------------------------------------
+* fultap_ckbuf.sp    Clock buffer and phase generator clock
+* ---------------------------------------------------------------------------
+
+* ===========================================================================
+* Inverter
+* ===========================================================================
+* Junctions as the kit draws a single finger (0.34 um diffusion).
+
+.subckt fultap_ckbuf_inv VDDD VSSD A Y wn=0.5u wp=1u l=0.13u
+XMN  Y  A  VSSD  VSSD  sg13_lv_nmos  w={wn}  l={l}  ng=1  ad={wn*0.34u}  as={wn*0.34u}  pd={2*(wn+0.34u)}  ps={2*(wn+0.34u)}
+XMP  Y  A  VDDD  VDDD  sg13_lv_pmos  w={wp}  l={l}  ng=1  ad={wp*0.34u}  as={wp*0.34u}  pd={2*(wp+0.34u)}  ps={2*(wp+0.34u)}
+.ends fultap_ckbuf_inv
+
+* ===========================================================================
+* Clock buffer
+* ===========================================================================
+
+.subckt fultap_ckbuf VDDD VSSD CK CKI CKBI CKL
+
+* input stage
+* 1/2 um, about 3 fF on the pin
+XIN    VDDD VSSD  CK     CKB1   fultap_ckbuf_inv  wn=1u    wp=2u
+
+* CKBI branch, three stages
+* taper of 4; 8/16 um into about 200 fF of gating and wire, 65 ps at tt and 94 ps at ss_cold (delay table)
+XBM    VDDD VSSD  CKB1   CK2    fultap_ckbuf_inv  wn=2u    wp=4u
+XBO    VDDD VSSD  CK2    CKBI   fultap_ckbuf_inv  wn=8u    wp=16u
+
+* CKI branch, four stages
+* the extra small stage costs about 50 ps of skew, covered by the window delay
+XAS    VDDD VSSD  CKB1   CK3    fultap_ckbuf_inv  wn=0.5u  wp=1u
+XAM    VDDD VSSD  CK3    CKB3   fultap_ckbuf_inv  wn=2u    wp=4u
+XAO    VDDD VSSD  CKB3   CKI    fultap_ckbuf_inv  wn=8u    wp=16u
+
+* phase generator clock
+* L 0.5 um stages lag CKI by 0.61 ns at ff_hot and 0.91 ns at ss_cold, so the
+* phase bits move well after the windows close and before the next half opens
+XLD1   VDDD VSSD  CKI    CKL1   fultap_ckbuf_inv  wn=0.3u  wp=0.6u  l=0.5u
+XLD2   VDDD VSSD  CKL1   CKL2   fultap_ckbuf_inv  wn=0.3u  wp=0.6u  l=0.5u
+XLD3   VDDD VSSD  CKL2   CKL3   fultap_ckbuf_inv  wn=0.3u  wp=0.6u  l=0.5u
+XLD4   VDDD VSSD  CKL3   CKL4   fultap_ckbuf_inv  wn=0.3u  wp=0.6u  l=0.5u
+XLB1   VDDD VSSD  CKL4   CKL5   fultap_ckbuf_inv  wn=0.5u  wp=1u
+XLB2   VDDD VSSD  CKL5   CKL    fultap_ckbuf_inv  wn=2u    wp=4u
+
+* wire loads
+* short local nets inside the buffer
+Cw_ckb1  CKB1  VSSD  5f
+Cw_ckl   CKL   VSSD  20f
+
+.ends fultap_ckbuf

@@ -1,0 +1,222 @@
+* ---------------------------------------------------------------------------
+* fultap_drv.sp    Switch window drivers of the four delay cells
+* ---------------------------------------------------------------------------
+
+* ===========================================================================
+* Gates
+* ===========================================================================
+* Junctions as the kit draws a single finger (0.34 um diffusion).
+
+.subckt fultap_drv_inv VDDD VSSD A Y wn=0.3u wp=0.6u
+XMN  Y  A  VSSD  VSSD  sg13_lv_nmos  w={wn}  l=0.13u  ng=1  ad={wn*0.34u}  as={wn*0.34u}  pd={2*(wn+0.34u)}  ps={2*(wn+0.34u)}
+XMP  Y  A  VDDD  VDDD  sg13_lv_pmos  w={wp}  l=0.13u  ng=1  ad={wp*0.34u}  as={wp*0.34u}  pd={2*(wp+0.34u)}  ps={2*(wp+0.34u)}
+.ends fultap_drv_inv
+
+.subckt fultap_drv_nand VDDD VSSD A B Y wn=0.6u wp=0.6u
+XMNA  Y    A  MID   VSSD  sg13_lv_nmos  w={wn}  l=0.13u  ng=1  ad={wn*0.34u}  as={wn*0.34u}  pd={2*(wn+0.34u)}  ps={2*(wn+0.34u)}
+XMNB  MID  B  VSSD  VSSD  sg13_lv_nmos  w={wn}  l=0.13u  ng=1  ad={wn*0.34u}  as={wn*0.34u}  pd={2*(wn+0.34u)}  ps={2*(wn+0.34u)}
+XMPA  Y    A  VDDD  VDDD  sg13_lv_pmos  w={wp}  l=0.13u  ng=1  ad={wp*0.34u}  as={wp*0.34u}  pd={2*(wp+0.34u)}  ps={2*(wp+0.34u)}
+XMPB  Y    B  VDDD  VDDD  sg13_lv_pmos  w={wp}  l=0.13u  ng=1  ad={wp*0.34u}  as={wp*0.34u}  pd={2*(wp+0.34u)}  ps={2*(wp+0.34u)}
+.ends fultap_drv_nand
+
+.subckt fultap_drv_nand3 VDDD VSSD A B C Y wn=2.5u wp=2.5u
+XMNA  Y    A  MID1  VSSD  sg13_lv_nmos  w={wn}  l=0.13u  ng=1  ad={wn*0.34u}  as={wn*0.34u}  pd={2*(wn+0.34u)}  ps={2*(wn+0.34u)}
+XMNB  MID1 B  MID2  VSSD  sg13_lv_nmos  w={wn}  l=0.13u  ng=1  ad={wn*0.34u}  as={wn*0.34u}  pd={2*(wn+0.34u)}  ps={2*(wn+0.34u)}
+XMNC  MID2 C  VSSD  VSSD  sg13_lv_nmos  w={wn}  l=0.13u  ng=1  ad={wn*0.34u}  as={wn*0.34u}  pd={2*(wn+0.34u)}  ps={2*(wn+0.34u)}
+XMPA  Y    A  VDDD  VDDD  sg13_lv_pmos  w={wp}  l=0.13u  ng=1  ad={wp*0.34u}  as={wp*0.34u}  pd={2*(wp+0.34u)}  ps={2*(wp+0.34u)}
+XMPB  Y    B  VDDD  VDDD  sg13_lv_pmos  w={wp}  l=0.13u  ng=1  ad={wp*0.34u}  as={wp*0.34u}  pd={2*(wp+0.34u)}  ps={2*(wp+0.34u)}
+XMPC  Y    C  VDDD  VDDD  sg13_lv_pmos  w={wp}  l=0.13u  ng=1  ad={wp*0.34u}  as={wp*0.34u}  pd={2*(wp+0.34u)}  ps={2*(wp+0.34u)}
+.ends fultap_drv_nand3
+
+* ===========================================================================
+* Delayed AND windows
+* ===========================================================================
+* OUT is EN AND CLK AND their delayed AND, so it opens after the chain and
+* closes with the first input to fall; an overlap shorter than the chain
+* (150 ps at tt, 110 ps at ff_hot, 230 ps at ss_cold) never reaches a switch.
+* The clock enters the last gate directly, so the closing edge is two gates
+* behind CK.
+
+.subckt fultap_drv_gate VDDD VSSD EN CLK OUT wn=4u wp=8u
+
+* enable and clock
+* 0.6/0.6 um stack, light load on the CK net
+XAND   VDDD VSSD  EN CLK  BOTHB  fultap_drv_nand
+
+* opening delay
+* three 0.5/1 um stages; with the NAND they set the filter width
+XD1    VDDD VSSD  BOTHB  D1  fultap_drv_inv  wn=0.5u  wp=1u
+XD2    VDDD VSSD  D1     D2  fultap_drv_inv  wn=0.5u  wp=1u
+XD3    VDDD VSSD  D2     D3  fultap_drv_inv  wn=0.5u  wp=1u
+
+* window and switch driver
+* 2.5 um NAND3, 40 ps into the output inverter gate
+XWIN   VDDD VSSD  EN CLK D3  WINB  fultap_drv_nand3
+XOUT   VDDD VSSD  WINB  OUT   fultap_drv_inv  wn={wn}  wp={wp}
+
+.ends fultap_drv_gate
+
+* OUT as above; LATE opens with it and closes two gates later.
+.subckt fultap_drv_track VDDD VSSD EN CLK OUT LATE wn=4u wp=8u
+
+* enable and clock
+* 0.6/0.6 um stack, light load on the CK net
+XAND   VDDD VSSD  EN CLK  BOTHB  fultap_drv_nand
+
+* opening delay
+* three 0.5/1 um stages; D1 sets the top-plate lag
+XD1    VDDD VSSD  BOTHB  D1  fultap_drv_inv  wn=0.5u  wp=1u
+XD2    VDDD VSSD  D1     D2  fultap_drv_inv  wn=0.5u  wp=1u
+XD3    VDDD VSSD  D2     D3  fultap_drv_inv  wn=0.5u  wp=1u
+
+* bottom-plate window
+* 2.5 um NAND3, 40 ps into the output inverter gate
+XWIN   VDDD VSSD  EN CLK D3  WINB  fultap_drv_nand3
+XOUT   VDDD VSSD  WINB  OUT   fultap_drv_inv  wn={wn}  wp={wp}
+
+* top-plate window
+* 2 um NAND for the same output chain
+XLWIN  VDDD VSSD  D1 D3  LWINB  fultap_drv_nand  wn=2u  wp=2u
+XLATE  VDDD VSSD  LWINB  LATE   fultap_drv_inv  wn={wn}  wp={wp}
+
+.ends fultap_drv_track
+
+* ===========================================================================
+* Shared track windows
+* ===========================================================================
+* Every tap samples path p in the same half period, so one window drives the
+* track and bottom-plate switches of all four delay cells.
+
+.subckt fultap_drv_shared VDDD VSSD EN CLK OUT LATE
+
+* window pair
+* 4/8 um first output, as for one cell
+XWIN   VDDD VSSD  EN CLK  BW  TW  fultap_drv_track
+
+* output buffers
+* taper of 3 to 16/32 um, 40 ps edges on eight 31 um gates and 40 fF of wire
+XB1    VDDD VSSD  BW   BW1   fultap_drv_inv  wn=5u   wp=10u
+XB2    VDDD VSSD  BW1  OUT   fultap_drv_inv  wn=16u  wp=32u
+XT1    VDDD VSSD  TW   TW1   fultap_drv_inv  wn=5u   wp=10u
+XT2    VDDD VSSD  TW1  LATE  fultap_drv_inv  wn=16u  wp=32u
+
+.ends fultap_drv_shared
+
+* ===========================================================================
+* Switch drivers
+* ===========================================================================
+
+.subckt fultap_drv VDDD VSSD CKI CKBI TRK0 TRK1 TRK2 TRK3 TRK4
++ REL0 REL1 REL2 REL3 REL4 REL5 REL6 REL7 REL8 REL9 REL10 REL11 REL12 REL13 REL14 REL15 REL16 REL17 REL18 REL19
++ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3
++ TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3
++ T0 T1 T2 T3 T4 B0 B1 B2 B3 B4 RST CON
++ R0_0 R0_1 R0_2 R0_3 R0_4 R1_0 R1_1 R1_2 R1_3 R1_4
++ R2_0 R2_1 R2_2 R2_3 R2_4 R3_0 R3_1 R3_2 R3_3 R3_4
++ TR0_0 TR0_1 TR0_2 TR0_3 TR1_0 TR1_1 TR1_2 TR1_3 TR2_0 TR2_1 TR2_2 TR2_3 TR3_0 TR3_1 TR3_2 TR3_3
++ TRB0_0 TRB0_1 TRB0_2 TRB0_3 TRB1_0 TRB1_1 TRB1_2 TRB1_3 TRB2_0 TRB2_1 TRB2_2 TRB2_3 TRB3_0 TRB3_1 TRB3_2 TRB3_3
+
+* track windows, CK low, shared by the four taps
+XTRK0  VDDD VSSD  TRK0 CKBI  B0 T0  fultap_drv_shared
+XTRK1  VDDD VSSD  TRK1 CKBI  B1 T1  fultap_drv_shared
+XTRK2  VDDD VSSD  TRK2 CKBI  B2 T2  fultap_drv_shared
+XTRK3  VDDD VSSD  TRK3 CKBI  B3 T3  fultap_drv_shared
+XTRK4  VDDD VSSD  TRK4 CKBI  B4 T4  fultap_drv_shared
+
+* reset array windows, shared
+* 2/4 um output, two array switches per side in four cells
+XRST   VDDD VSSD  VDDD CKBI  RST  fultap_drv_gate  wn=2u  wp=4u
+XCON   VDDD VSSD  VDDD CKI   CON  fultap_drv_gate  wn=2u  wp=4u
+
+* tap 0 release windows, CK high
+* 4/8 um output for the four release switch gates of a path
+XREL00  VDDD VSSD  REL0 CKI   R0_0  fultap_drv_gate
+XREL01  VDDD VSSD  REL1 CKI   R0_1  fultap_drv_gate
+XREL02  VDDD VSSD  REL2 CKI   R0_2  fultap_drv_gate
+XREL03  VDDD VSSD  REL3 CKI   R0_3  fultap_drv_gate
+XREL04  VDDD VSSD  REL4 CKI   R0_4  fultap_drv_gate
+
+* tap 0 trim levels
+* minimum size, static levels only
+XTB00  VDDD VSSD  TRIM0_0  TRB0_0  fultap_drv_inv
+XTB01  VDDD VSSD  TRIM0_1  TRB0_1  fultap_drv_inv
+XTB02  VDDD VSSD  TRIM0_2  TRB0_2  fultap_drv_inv
+XTB03  VDDD VSSD  TRIM0_3  TRB0_3  fultap_drv_inv
+XTR00  VDDD VSSD  TRB0_0   TR0_0   fultap_drv_inv
+XTR01  VDDD VSSD  TRB0_1   TR0_1   fultap_drv_inv
+XTR02  VDDD VSSD  TRB0_2   TR0_2   fultap_drv_inv
+XTR03  VDDD VSSD  TRB0_3   TR0_3   fultap_drv_inv
+
+* tap 1 release windows, CK high
+* 4/8 um output for the four release switch gates of a path
+XREL10  VDDD VSSD  REL5 CKI   R1_0  fultap_drv_gate
+XREL11  VDDD VSSD  REL6 CKI   R1_1  fultap_drv_gate
+XREL12  VDDD VSSD  REL7 CKI   R1_2  fultap_drv_gate
+XREL13  VDDD VSSD  REL8 CKI   R1_3  fultap_drv_gate
+XREL14  VDDD VSSD  REL9 CKI   R1_4  fultap_drv_gate
+
+* tap 1 trim levels
+* minimum size, static levels only
+XTB10  VDDD VSSD  TRIM1_0  TRB1_0  fultap_drv_inv
+XTB11  VDDD VSSD  TRIM1_1  TRB1_1  fultap_drv_inv
+XTB12  VDDD VSSD  TRIM1_2  TRB1_2  fultap_drv_inv
+XTB13  VDDD VSSD  TRIM1_3  TRB1_3  fultap_drv_inv
+XTR10  VDDD VSSD  TRB1_0   TR1_0   fultap_drv_inv
+XTR11  VDDD VSSD  TRB1_1   TR1_1   fultap_drv_inv
+XTR12  VDDD VSSD  TRB1_2   TR1_2   fultap_drv_inv
+XTR13  VDDD VSSD  TRB1_3   TR1_3   fultap_drv_inv
+
+* tap 2 release windows, CK high
+* 4/8 um output for the four release switch gates of a path
+XREL20  VDDD VSSD  REL10 CKI   R2_0  fultap_drv_gate
+XREL21  VDDD VSSD  REL11 CKI   R2_1  fultap_drv_gate
+XREL22  VDDD VSSD  REL12 CKI   R2_2  fultap_drv_gate
+XREL23  VDDD VSSD  REL13 CKI   R2_3  fultap_drv_gate
+XREL24  VDDD VSSD  REL14 CKI   R2_4  fultap_drv_gate
+
+* tap 2 trim levels
+* minimum size, static levels only
+XTB20  VDDD VSSD  TRIM2_0  TRB2_0  fultap_drv_inv
+XTB21  VDDD VSSD  TRIM2_1  TRB2_1  fultap_drv_inv
+XTB22  VDDD VSSD  TRIM2_2  TRB2_2  fultap_drv_inv
+XTB23  VDDD VSSD  TRIM2_3  TRB2_3  fultap_drv_inv
+XTR20  VDDD VSSD  TRB2_0   TR2_0   fultap_drv_inv
+XTR21  VDDD VSSD  TRB2_1   TR2_1   fultap_drv_inv
+XTR22  VDDD VSSD  TRB2_2   TR2_2   fultap_drv_inv
+XTR23  VDDD VSSD  TRB2_3   TR2_3   fultap_drv_inv
+
+* tap 3 release windows, CK high
+* 4/8 um output for the four release switch gates of a path
+XREL30  VDDD VSSD  REL15 CKI   R3_0  fultap_drv_gate
+XREL31  VDDD VSSD  REL16 CKI   R3_1  fultap_drv_gate
+XREL32  VDDD VSSD  REL17 CKI   R3_2  fultap_drv_gate
+XREL33  VDDD VSSD  REL18 CKI   R3_3  fultap_drv_gate
+XREL34  VDDD VSSD  REL19 CKI   R3_4  fultap_drv_gate
+
+* tap 3 trim levels
+* minimum size, static levels only
+XTB30  VDDD VSSD  TRIM3_0  TRB3_0  fultap_drv_inv
+XTB31  VDDD VSSD  TRIM3_1  TRB3_1  fultap_drv_inv
+XTB32  VDDD VSSD  TRIM3_2  TRB3_2  fultap_drv_inv
+XTB33  VDDD VSSD  TRIM3_3  TRB3_3  fultap_drv_inv
+XTR30  VDDD VSSD  TRB3_0   TR3_0   fultap_drv_inv
+XTR31  VDDD VSSD  TRB3_1   TR3_1   fultap_drv_inv
+XTR32  VDDD VSSD  TRB3_2   TR3_2   fultap_drv_inv
+XTR33  VDDD VSSD  TRB3_3   TR3_3   fultap_drv_inv
+
+* wire loads
+* 0.2 fF/um, shared windows along four delay cells (200 um)
+Cw_t0   T0   VSSD  40f
+Cw_t1   T1   VSSD  40f
+Cw_t2   T2   VSSD  40f
+Cw_t3   T3   VSSD  40f
+Cw_t4   T4   VSSD  40f
+Cw_b0   B0   VSSD  40f
+Cw_b1   B1   VSSD  40f
+Cw_b2   B2   VSSD  40f
+Cw_b3   B3   VSSD  40f
+Cw_b4   B4   VSSD  40f
+Cw_rst  RST  VSSD  40f
+Cw_con  CON  VSSD  40f
+
+.ends fultap_drv

@@ -1,0 +1,56 @@
+# ===========================================================================
+# schedule.py    Stage timing of the whole-macro benches
+# ===========================================================================
+
+from dataclasses import dataclass
+
+PERIOD = 3.125e-9
+STAGES = "abcde"
+
+# settling before a measurement window, seconds
+START = 45e-9        # reset release, synchroniser, first ring turn, hold node
+AFTER_CODE = 20e-9   # a weight or trim change: the hold node refills within a ring turn
+AFTER_DELAY = 35e-9  # a delay-code change: synchroniser, one ring turn, hold node
+
+# 20 clock periods, four interleaving frames, so images and path spurs drop out of the fit
+WINDOW = 20 * PERIOD
+
+
+@dataclass
+class Schedule:
+    switches: list
+    windows: list
+    stop: float
+
+
+def plan(changes):
+    """Measurement windows for a run whose settings change len(changes) times.
+
+    changes lists the kind of each change, "code" or "delay"; the first window
+    follows the start-up.
+    """
+    start = START
+    switches, windows = [], [(start, start + WINDOW)]
+    for kind in changes:
+        switch = windows[-1][1]
+        start = switch + {"code": AFTER_CODE, "delay": AFTER_DELAY}[kind]
+        switches.append(switch)
+        windows.append((start, start + WINDOW))
+    if len(switches) >= len(STAGES):
+        raise ValueError(f"at most {len(STAGES) - 1} changes in one run")
+    return Schedule(switches, windows, windows[-1][1])
+
+
+def overrides(schedule, values):
+    """Deck parameters: stop time, switch times, and each setting per stage.
+
+    values maps a setting (dsel0, code2, trim1, ...) to one value per stage;
+    the last value holds through the remaining stages.
+    """
+    settings = [("tstop", f"{schedule.stop * 1e9:.4f}n")]
+    settings += [(f"tswitch{n}", f"{time * 1e9:.4f}n") for n, time in enumerate(schedule.switches, 1)]
+    for name, per_stage in values.items():
+        per_stage = list(per_stage) if isinstance(per_stage, (list, tuple)) else [per_stage]
+        per_stage += per_stage[-1:] * (len(STAGES) - len(per_stage))
+        settings += [(f"{name}{stage}", str(value)) for stage, value in zip(STAGES, per_stage)]
+    return settings

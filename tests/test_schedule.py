@@ -1,0 +1,34 @@
+# ===========================================================================
+# test_schedule.py    Stage timing of the whole-macro benches
+# ===========================================================================
+
+import pytest
+
+from fultap import schedule
+
+
+def test_windows_follow_their_settling():
+    plan = schedule.plan(["code", "delay"])
+    assert plan.windows[0] == pytest.approx((45e-9, 107.5e-9))
+    assert plan.switches == pytest.approx([107.5e-9, 190e-9])
+    assert plan.windows[2][0] == pytest.approx(225e-9)
+    assert plan.stop == pytest.approx(287.5e-9)
+
+
+def test_window_is_whole_frames():
+    assert schedule.WINDOW / (5 * schedule.PERIOD) == pytest.approx(4)
+
+
+def test_overrides_extend_the_last_stage():
+    settings = dict(schedule.overrides(schedule.plan(["code"]), {"code0": [0, 31], "trim1": 9}))
+    assert settings["code0a"] == "0" and settings["code0b"] == "31" and settings["code0e"] == "31"
+    assert settings["trim1a"] == settings["trim1e"] == "9"
+    assert settings["tswitch1"] == "107.5000n"
+    assert "tswitch2" not in settings
+
+
+def test_too_many_changes_fail():
+    with pytest.raises(ValueError):
+        schedule.plan(["code"] * 5)
+    with pytest.raises(KeyError):
+        schedule.plan(["trim?"])

@@ -1,0 +1,38 @@
+# ===========================================================================
+# test_tapchar.py    Tap response from a measured gain and delay
+# ===========================================================================
+
+import numpy as np
+import pytest
+
+from fultap import tapchar, tapgain, tone
+
+
+def test_response_in_ns():
+    assert tapchar.response(0.9, 5.5e-9) == pytest.approx((0.9, 5.5))
+
+
+def test_inverted_or_silent_tap_is_refused():
+    with pytest.raises(tone.MeasureError):
+        tapchar.response(0.9, 100e-9)
+    with pytest.raises(tone.MeasureError):
+        tapchar.response(0.0, 2e-9)
+    with pytest.raises(tone.MeasureError):
+        tapchar.response(0.9, float("nan"))
+
+
+def test_gain_per_window_on_known_waveform(tmp_path):
+    time = np.linspace(0, 300e-9, 9000)
+    transmit = 0.1 * np.sin(2 * np.pi * 5e6 * time)
+    out = np.where(time < 150e-9, 0.05, 0.08) * np.sin(2 * np.pi * 5e6 * (time - 3e-9))
+    np.savetxt(tmp_path / "wave.txt", np.column_stack([time, transmit, time, out]))
+    first, second = tapgain.measure(tmp_path / "wave.txt", [(45e-9, 107.5e-9), (200e-9, 262.5e-9)])
+    assert abs(first) == pytest.approx(0.5, rel=1e-3)
+    assert abs(second) == pytest.approx(0.8, rel=1e-3)
+    assert -np.angle(first) / (2 * np.pi * 5e6) == pytest.approx(3e-9, abs=1e-12)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    (tmp_path / "wave.txt").write_text("0 0 0\n")
+    with pytest.raises(tone.MeasureError):
+        tapgain.measure(tmp_path / "wave.txt", [(0, 1e-9)])
