@@ -23,7 +23,7 @@ deps:
 
 build/rtl/fultap_phase.vvp: rtl/fultap_phase.sv rtl/fultap_phase_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s fultap_phase_cosim -o $@ $^
 
 rtl: build/rtl/fultap_phase.vvp
 

@@ -4,6 +4,7 @@ FULTAP canceller off then on through the bench channel
 * ---------------------------------------------------------------------------
 
 .include macro_bench.sp
+.include dut_macro.sp
 
 * ===========================================================================
 * Run settings

@@ -4,12 +4,13 @@ FULTAP tap delay against delay code, one tap at full scale
 * ---------------------------------------------------------------------------
 
 .include macro_bench.sp
+.include dut_onetap.sp
 
 * ===========================================================================
 * Settings
 * ===========================================================================
 * Tap 0 runs at +31 and trim 8 and takes delay code k in stage k; the other
-* three taps stay at code 0 and load TX and the summing nodes. Each stage
+* three delay cells load TX and the idle DACs load the summing nodes. Each stage
 * settles 35 ns after its code change and measures over 62.5 ns.
 
 .param tswitch1 = 107.5n  tswitch2 = 205n  tswitch3 = 302.5n  tswitch4 = 400n

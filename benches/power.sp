@@ -4,6 +4,7 @@ FULTAP whole-macro power from both supplies
 * ---------------------------------------------------------------------------
 
 .include macro_bench.sp
+.include dut_macro.sp
 
 * four taps active at mixed codes and delays
 .param code0a=9  code1a=26  code2a=-22  code3a=-2

@@ -3,12 +3,13 @@
 * ---------------------------------------------------------------------------
 
 .include benches/macro_bench.sp
+.include benches/dut_onetap.sp
 
 * ===========================================================================
 * Run settings
 * ===========================================================================
-* Tap 0 at +31 and delay code 2; the other taps stay at code 0 and load the
-* transmit pins and summing nodes. One whole tone period after 45 ns of
+* Tap 0 at +31 and delay code 2; the other three delay cells load the
+* transmit pins and the idle DACs the summing nodes. One whole tone period after 45 ns of
 * settling puts every harmonic of 5 MHz on a bin.
 
 .param code0a   = 31

@@ -4,6 +4,7 @@ FULTAP full-scale gain of tap 0 from one tone
 * ---------------------------------------------------------------------------
 
 .include macro_bench.sp
+.include dut_onetap.sp
 
 * ===========================================================================
 * Settings

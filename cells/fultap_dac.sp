@@ -21,8 +21,8 @@ XMP   DP  GP  SP    VDDA  sg13_lv_pmos  w=4u  l=0.3u  ng=1  ad=1.16p  as=1.16p  
 XMN   DN  GN  SN    VDDA  sg13_lv_pmos  w=4u  l=0.3u  ng=1  ad=1.16p  as=1.16p  pd=8.58u  ps=8.58u
 
 * degeneration
-* 72 kohm, gm R/2 2.7: unit Gm 18.3 uS and HD3 near -70 dBc
-XRS   SP  SN  VSSA  rppd  w=0.5u  l=142u  b=0
+* 67 kohm, gm R/2 2.5: unit Gm about 19.4 uS, so the tap sits at 1.0 V/V near trim 8
+XRS   SP  SN  VSSA  rppd  w=0.5u  l=132u  b=0
 
 .ends fultap_dac_unit
 

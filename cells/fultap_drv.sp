@@ -103,106 +103,22 @@ XT2    VDDD VSSD  TW1  LATE  fultap_drv_inv  wn=16u  wp=32u
 .ends fultap_drv_shared
 
 * ===========================================================================
-* Switch drivers
+* Shared windows
 * ===========================================================================
 
-.subckt fultap_drv VDDD VSSD CKI CKBI TRK0 TRK1 TRK2 TRK3 TRK4
-+ REL0 REL1 REL2 REL3 REL4 REL5 REL6 REL7 REL8 REL9 REL10 REL11 REL12 REL13 REL14 REL15 REL16 REL17 REL18 REL19
-+ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3
-+ TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3
-+ T0 T1 T2 T3 T4 B0 B1 B2 B3 B4 RST CON
-+ R0_0 R0_1 R0_2 R0_3 R0_4 R1_0 R1_1 R1_2 R1_3 R1_4
-+ R2_0 R2_1 R2_2 R2_3 R2_4 R3_0 R3_1 R3_2 R3_3 R3_4
-+ TR0_0 TR0_1 TR0_2 TR0_3 TR1_0 TR1_1 TR1_2 TR1_3 TR2_0 TR2_1 TR2_2 TR2_3 TR3_0 TR3_1 TR3_2 TR3_3
-+ TRB0_0 TRB0_1 TRB0_2 TRB0_3 TRB1_0 TRB1_1 TRB1_2 TRB1_3 TRB2_0 TRB2_1 TRB2_2 TRB2_3 TRB3_0 TRB3_1 TRB3_2 TRB3_3
+.subckt fultap_drv_windows VDDD VSSD CKI CKBI TRK0 TRK1 TRK2 TRK3 TRK4 T0 T1 T2 T3 T4 B0 B1 B2 B3 B4 RST CON
 
-* track windows, CK low, shared by the four taps
+* track windows, CK low
 XTRK0  VDDD VSSD  TRK0 CKBI  B0 T0  fultap_drv_shared
 XTRK1  VDDD VSSD  TRK1 CKBI  B1 T1  fultap_drv_shared
 XTRK2  VDDD VSSD  TRK2 CKBI  B2 T2  fultap_drv_shared
 XTRK3  VDDD VSSD  TRK3 CKBI  B3 T3  fultap_drv_shared
 XTRK4  VDDD VSSD  TRK4 CKBI  B4 T4  fultap_drv_shared
 
-* reset array windows, shared
+* reset array windows
 * 2/4 um output, two array switches per side in four cells
 XRST   VDDD VSSD  VDDD CKBI  RST  fultap_drv_gate  wn=2u  wp=4u
 XCON   VDDD VSSD  VDDD CKI   CON  fultap_drv_gate  wn=2u  wp=4u
-
-* tap 0 release windows, CK high
-* 4/8 um output for the four release switch gates of a path
-XREL00  VDDD VSSD  REL0 CKI   R0_0  fultap_drv_gate
-XREL01  VDDD VSSD  REL1 CKI   R0_1  fultap_drv_gate
-XREL02  VDDD VSSD  REL2 CKI   R0_2  fultap_drv_gate
-XREL03  VDDD VSSD  REL3 CKI   R0_3  fultap_drv_gate
-XREL04  VDDD VSSD  REL4 CKI   R0_4  fultap_drv_gate
-
-* tap 0 trim levels
-* minimum size, static levels only
-XTB00  VDDD VSSD  TRIM0_0  TRB0_0  fultap_drv_inv
-XTB01  VDDD VSSD  TRIM0_1  TRB0_1  fultap_drv_inv
-XTB02  VDDD VSSD  TRIM0_2  TRB0_2  fultap_drv_inv
-XTB03  VDDD VSSD  TRIM0_3  TRB0_3  fultap_drv_inv
-XTR00  VDDD VSSD  TRB0_0   TR0_0   fultap_drv_inv
-XTR01  VDDD VSSD  TRB0_1   TR0_1   fultap_drv_inv
-XTR02  VDDD VSSD  TRB0_2   TR0_2   fultap_drv_inv
-XTR03  VDDD VSSD  TRB0_3   TR0_3   fultap_drv_inv
-
-* tap 1 release windows, CK high
-* 4/8 um output for the four release switch gates of a path
-XREL10  VDDD VSSD  REL5 CKI   R1_0  fultap_drv_gate
-XREL11  VDDD VSSD  REL6 CKI   R1_1  fultap_drv_gate
-XREL12  VDDD VSSD  REL7 CKI   R1_2  fultap_drv_gate
-XREL13  VDDD VSSD  REL8 CKI   R1_3  fultap_drv_gate
-XREL14  VDDD VSSD  REL9 CKI   R1_4  fultap_drv_gate
-
-* tap 1 trim levels
-* minimum size, static levels only
-XTB10  VDDD VSSD  TRIM1_0  TRB1_0  fultap_drv_inv
-XTB11  VDDD VSSD  TRIM1_1  TRB1_1  fultap_drv_inv
-XTB12  VDDD VSSD  TRIM1_2  TRB1_2  fultap_drv_inv
-XTB13  VDDD VSSD  TRIM1_3  TRB1_3  fultap_drv_inv
-XTR10  VDDD VSSD  TRB1_0   TR1_0   fultap_drv_inv
-XTR11  VDDD VSSD  TRB1_1   TR1_1   fultap_drv_inv
-XTR12  VDDD VSSD  TRB1_2   TR1_2   fultap_drv_inv
-XTR13  VDDD VSSD  TRB1_3   TR1_3   fultap_drv_inv
-
-* tap 2 release windows, CK high
-* 4/8 um output for the four release switch gates of a path
-XREL20  VDDD VSSD  REL10 CKI   R2_0  fultap_drv_gate
-XREL21  VDDD VSSD  REL11 CKI   R2_1  fultap_drv_gate
-XREL22  VDDD VSSD  REL12 CKI   R2_2  fultap_drv_gate
-XREL23  VDDD VSSD  REL13 CKI   R2_3  fultap_drv_gate
-XREL24  VDDD VSSD  REL14 CKI   R2_4  fultap_drv_gate
-
-* tap 2 trim levels
-* minimum size, static levels only
-XTB20  VDDD VSSD  TRIM2_0  TRB2_0  fultap_drv_inv
-XTB21  VDDD VSSD  TRIM2_1  TRB2_1  fultap_drv_inv
-XTB22  VDDD VSSD  TRIM2_2  TRB2_2  fultap_drv_inv
-XTB23  VDDD VSSD  TRIM2_3  TRB2_3  fultap_drv_inv
-XTR20  VDDD VSSD  TRB2_0   TR2_0   fultap_drv_inv
-XTR21  VDDD VSSD  TRB2_1   TR2_1   fultap_drv_inv
-XTR22  VDDD VSSD  TRB2_2   TR2_2   fultap_drv_inv
-XTR23  VDDD VSSD  TRB2_3   TR2_3   fultap_drv_inv
-
-* tap 3 release windows, CK high
-* 4/8 um output for the four release switch gates of a path
-XREL30  VDDD VSSD  REL15 CKI   R3_0  fultap_drv_gate
-XREL31  VDDD VSSD  REL16 CKI   R3_1  fultap_drv_gate
-XREL32  VDDD VSSD  REL17 CKI   R3_2  fultap_drv_gate
-XREL33  VDDD VSSD  REL18 CKI   R3_3  fultap_drv_gate
-XREL34  VDDD VSSD  REL19 CKI   R3_4  fultap_drv_gate
-
-* tap 3 trim levels
-* minimum size, static levels only
-XTB30  VDDD VSSD  TRIM3_0  TRB3_0  fultap_drv_inv
-XTB31  VDDD VSSD  TRIM3_1  TRB3_1  fultap_drv_inv
-XTB32  VDDD VSSD  TRIM3_2  TRB3_2  fultap_drv_inv
-XTB33  VDDD VSSD  TRIM3_3  TRB3_3  fultap_drv_inv
-XTR30  VDDD VSSD  TRB3_0   TR3_0   fultap_drv_inv
-XTR31  VDDD VSSD  TRB3_1   TR3_1   fultap_drv_inv
-XTR32  VDDD VSSD  TRB3_2   TR3_2   fultap_drv_inv
-XTR33  VDDD VSSD  TRB3_3   TR3_3   fultap_drv_inv
 
 * wire loads
 * 0.2 fF/um, shared windows along four delay cells (200 um)
@@ -218,5 +134,62 @@ Cw_b3   B3   VSSD  40f
 Cw_b4   B4   VSSD  40f
 Cw_rst  RST  VSSD  40f
 Cw_con  CON  VSSD  40f
+
+.ends fultap_drv_windows
+
+* ===========================================================================
+* Release windows and trim levels of one tap
+* ===========================================================================
+
+.subckt fultap_drv_tap VDDD VSSD CKI REL0 REL1 REL2 REL3 REL4 TRIM0 TRIM1 TRIM2 TRIM3 R0 R1 R2 R3 R4 TR0 TR1 TR2 TR3 TRB0 TRB1 TRB2 TRB3
+
+* release windows, CK high
+* 4/8 um output for the four release switch gates of a path
+XREL0  VDDD VSSD  REL0 CKI  R0  fultap_drv_gate
+XREL1  VDDD VSSD  REL1 CKI  R1  fultap_drv_gate
+XREL2  VDDD VSSD  REL2 CKI  R2  fultap_drv_gate
+XREL3  VDDD VSSD  REL3 CKI  R3  fultap_drv_gate
+XREL4  VDDD VSSD  REL4 CKI  R4  fultap_drv_gate
+
+* trim levels
+* minimum size, static levels only
+XTB0  VDDD VSSD  TRIM0  TRB0  fultap_drv_inv
+XTB1  VDDD VSSD  TRIM1  TRB1  fultap_drv_inv
+XTB2  VDDD VSSD  TRIM2  TRB2  fultap_drv_inv
+XTB3  VDDD VSSD  TRIM3  TRB3  fultap_drv_inv
+XTR0  VDDD VSSD  TRB0   TR0   fultap_drv_inv
+XTR1  VDDD VSSD  TRB1   TR1   fultap_drv_inv
+XTR2  VDDD VSSD  TRB2   TR2   fultap_drv_inv
+XTR3  VDDD VSSD  TRB3   TR3   fultap_drv_inv
+
+.ends fultap_drv_tap
+
+* ===========================================================================
+* Switch drivers
+* ===========================================================================
+
+.subckt fultap_drv VDDD VSSD CKI CKBI TRK0 TRK1 TRK2 TRK3 TRK4
++ REL0 REL1 REL2 REL3 REL4 REL5 REL6 REL7 REL8 REL9 REL10 REL11 REL12 REL13 REL14 REL15 REL16 REL17 REL18 REL19
++ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3
++ TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3
++ T0 T1 T2 T3 T4 B0 B1 B2 B3 B4 RST CON
++ R0_0 R0_1 R0_2 R0_3 R0_4 R1_0 R1_1 R1_2 R1_3 R1_4
++ R2_0 R2_1 R2_2 R2_3 R2_4 R3_0 R3_1 R3_2 R3_3 R3_4
++ TR0_0 TR0_1 TR0_2 TR0_3 TR1_0 TR1_1 TR1_2 TR1_3 TR2_0 TR2_1 TR2_2 TR2_3 TR3_0 TR3_1 TR3_2 TR3_3
++ TRB0_0 TRB0_1 TRB0_2 TRB0_3 TRB1_0 TRB1_1 TRB1_2 TRB1_3 TRB2_0 TRB2_1 TRB2_2 TRB2_3 TRB3_0 TRB3_1 TRB3_2 TRB3_3
+
+XWIN  VDDD VSSD CKI CKBI TRK0 TRK1 TRK2 TRK3 TRK4 T0 T1 T2 T3 T4 B0 B1 B2 B3 B4 RST CON  fultap_drv_windows
+XTAP0 VDDD VSSD CKI REL0 REL1 REL2 REL3 REL4 TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3
++      R0_0 R0_1 R0_2 R0_3 R0_4 TR0_0 TR0_1 TR0_2 TR0_3 TRB0_0 TRB0_1 TRB0_2 TRB0_3
++      fultap_drv_tap
+XTAP1 VDDD VSSD CKI REL5 REL6 REL7 REL8 REL9 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3
++      R1_0 R1_1 R1_2 R1_3 R1_4 TR1_0 TR1_1 TR1_2 TR1_3 TRB1_0 TRB1_1 TRB1_2 TRB1_3
++      fultap_drv_tap
+XTAP2 VDDD VSSD CKI REL10 REL11 REL12 REL13 REL14 TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3
++      R2_0 R2_1 R2_2 R2_3 R2_4 TR2_0 TR2_1 TR2_2 TR2_3 TRB2_0 TRB2_1 TRB2_2 TRB2_3
++      fultap_drv_tap
+XTAP3 VDDD VSSD CKI REL15 REL16 REL17 REL18 REL19 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3
++      R3_0 R3_1 R3_2 R3_3 R3_4 TR3_0 TR3_1 TR3_2 TR3_3 TRB3_0 TRB3_1 TRB3_2 TRB3_3
++      fultap_drv_tap
 
 .ends fultap_drv

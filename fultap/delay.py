@@ -28,6 +28,8 @@ HOLD_SAMPLE_S   = 0.5e-9
 
 WAVE_FILE       = "delay_wave"
 GATE_FILE       = "delay_gates"
+WEIGHT_FILE     = "delay_weight_wave"
+WEIGHTS         = (31, 8)
 LOG_FILE        = "run.log"
 
 
@@ -230,12 +232,32 @@ def _netlist_lines(path, root, seen):
 # Report
 # ---------------------------------------------------------------------------
 
+def weight_report(path):
+    """Delay and gain at each weight of the weight deck, one window per weight."""
+    time, (output, reference) = read_columns(path, 2)
+    spans = measurement_spans(codes=len(WEIGHTS))
+    delays, gains = [], []
+    for start, stop in spans:
+        out = fit(time, output, TONE_HZ, start, stop - start)
+        ref = fit(time, reference, TONE_HZ, start, stop - start)
+        delays.append(delay_of(ref, out, TONE_HZ))
+        gains.append(abs(out) / abs(ref))
+    lines = []
+    for weight, delay, gain in zip(WEIGHTS, delays, gains):
+        lines.append(f"weight{weight}_delay_ns = {delay * 1e9:.4f}")
+        lines.append(f"weight{weight}_gain_db = {20 * math.log10(gain):.4f}")
+    lines.append(f"weight_delay_shift_ns = {(delays[1] - delays[0]) * 1e9:.4f}")
+    return lines
+
+
 def report(folder, root=None):
     folder = Path(folder)
     log_path = folder / LOG_FILE
     log_text = log_path.read_text() if log_path.exists() else ""
     if re.search(r"(?i)transient op started|dc solution failed|operating point could not", log_text):
         raise MeasureError("the operating point did not converge")
+    if (folder / WEIGHT_FILE).exists() and not (folder / WAVE_FILE).exists():
+        return weight_report(folder / WEIGHT_FILE)
 
     time, (output, reference, hold) = read_columns(folder / WAVE_FILE, 3)
     gate_time, gates = read_columns(folder / GATE_FILE, 3 * PATHS)

@@ -5,14 +5,14 @@
 import sys
 from pathlib import Path
 
-from fultap import model, ngspice, tapchar, tone
+from fultap import model, ngspice, schedule, tapchar, tone
 
 CHANNELS = {"a": model.CHANNEL_A, "b": model.CHANNEL_B}
 
 
 def main():
     folder = Path(ngspice.environment()["SIGNOFF_DIR"])
-    taps = tapchar.characterise(folder)
+    taps = tapchar.characterise(folder, schedule.SHORT_WINDOW)
 
     worst = {}
     for band in (10, 20):

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # ngspice lines that void a run
 FAILURES = re.compile(r"(?im)^.*(error|timestep too small|no convergence|singular matrix|"
                       r"gmin stepping failed|source stepping failed|simulation interrupted|"
-                      r"could not find|unknown subckt|fatal).*$")
+                      r"could not find|unknown subckt|fatal|mismatched).*$")
 BENIGN = re.compile(r"(?i)(warning: redefinition|no error|errors? *= *0)")
 
 
@@ -90,7 +90,7 @@ def assemble(deck, folder, overrides=(), netlist=None, header=None):
         link = Path(folder) / f"cosim{number}.vvp"
         link.unlink(missing_ok=True)
         link.symlink_to(Path(match[1]).resolve())
-        text = text.replace(match[0], f'sim_args=["./{link.name}"]')
+        text = text.replace(match[0], f'sim_args=["./{link.name}"')
 
     parameters = [f".param {name}={value}" for name, value in overrides]
     return "\n".join([title, f".include {header}", f".include {netlist}", text, *parameters, ".end", ""])
@@ -100,7 +100,7 @@ def assemble(deck, folder, overrides=(), netlist=None, header=None):
 # Runs
 # ---------------------------------------------------------------------------
 
-def run(deck, folder, name, overrides=(), minutes=40):
+def run(deck, folder, name, overrides=(), minutes=100):
     """Run deck in folder as NAME.sp; returns the log text. Raises on any failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -15,6 +15,9 @@ AFTER_DELAY = 35e-9  # a delay-code change: synchroniser, one ring turn, hold no
 # 20 clock periods, four interleaving frames, so images and path spurs drop out of the fit
 WINDOW = 20 * PERIOD
 
+# two frames, where a coarser figure serves (the model's own cancellation)
+SHORT_WINDOW = 10 * PERIOD
+
 
 @dataclass
 class Schedule:
@@ -23,19 +26,19 @@ class Schedule:
     stop: float
 
 
-def plan(changes):
+def plan(changes, window=WINDOW):
     """Measurement windows for a run whose settings change len(changes) times.
 
     changes lists the kind of each change, "code" or "delay"; the first window
     follows the start-up.
     """
     start = START
-    switches, windows = [], [(start, start + WINDOW)]
+    switches, windows = [], [(start, start + window)]
     for kind in changes:
         switch = windows[-1][1]
         start = switch + {"code": AFTER_CODE, "delay": AFTER_DELAY}[kind]
         switches.append(switch)
-        windows.append((start, start + WINDOW))
+        windows.append((start, start + window))
     if len(switches) >= len(STAGES):
         raise ValueError(f"at most {len(STAGES) - 1} changes in one run")
     return Schedule(switches, windows, windows[-1][1])

@@ -5,7 +5,7 @@
 import math
 from pathlib import Path
 
-from fultap import delay, ngspice, tone
+from fultap import delay, ngspice, schedule, tone
 
 # a latency past a quarter period means an inverted tap, not a long delay
 LONGEST_NS = 50.0
@@ -19,10 +19,12 @@ def response(gain, delay_s):
     return gain, latency_ns
 
 
-def characterise(folder):
-    """Full-scale response of tap 0 at each delay code, from the delay bench's run."""
+def characterise(folder, window=schedule.WINDOW):
+    """Full-scale response of tap 0 at each delay code, from the delay bench's deck."""
     folder = Path(folder)
-    ngspice.run("benches/delay.sp", folder, "tapchar")
+    plan = schedule.plan(["delay"] * (delay.CODES - 1), window)
+    settings = schedule.overrides(plan, {"dsel0": list(range(delay.CODES)), "code0": 31})
+    ngspice.run("benches/delay.sp", folder, "tapchar", settings)
     time, (output, reference, _) = tone.read_columns(folder / delay.WAVE_FILE, 3)
-    delays, gains = delay.code_figures(time, output, reference)
+    delays, gains = delay.code_figures(time, output, reference, plan.windows)
     return [response(gain, delay_s) for gain, delay_s in zip(gains, delays)]

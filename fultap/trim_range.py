@@ -17,6 +17,9 @@ def main():
     print(f"up_pct = {100 * (high / middle - 1):.3f}")
     print(f"down_pct = {100 * (1 - low / middle):.3f}")
 
+    # equal steps give a ratio of 1
+    print(f"step_ratio = {((high - middle) / 7) / ((middle - low) / 8):.4f}")
+
 
 if __name__ == "__main__":
     try:

@@ -183,3 +183,19 @@ def test_run_cost_reads_rusage():
     assert delay.run_cost(text) == (812.5, 65000)
     with pytest.raises(MeasureError):
         delay.run_cost("nothing here")
+
+
+# ---------------------------------------------------------------------------
+# Delay against weight
+# ---------------------------------------------------------------------------
+
+def test_weight_report_gives_each_weight_its_delay(tmp_path):
+    time = time_axis()
+    reference = 0.1 * np.sin(2 * math.pi * TONE * time)
+    output = tap_output(time, 8.6e-9, step_errors=(0, -PERIOD + 0.04e-9))
+    columns = np.column_stack([time, output, time, reference])
+    np.savetxt(tmp_path / delay.WEIGHT_FILE, columns)
+    figures = dict(line.split(" = ") for line in delay.report(tmp_path))
+    assert float(figures["weight31_delay_ns"]) == pytest.approx(8.6, abs=1e-3)
+    assert float(figures["weight8_delay_ns"]) == pytest.approx(8.64, abs=1e-3)
+    assert float(figures["weight_delay_shift_ns"]) == pytest.approx(0.04, abs=1e-3)

@@ -32,3 +32,14 @@ def test_too_many_changes_fail():
         schedule.plan(["code"] * 5)
     with pytest.raises(KeyError):
         schedule.plan(["trim?"])
+
+
+def test_delay_deck_matches_the_measurement_windows():
+    import re
+    from pathlib import Path
+
+    deck = (Path(__file__).parent.parent / "benches/delay.sp").read_text()
+    values = {name: float(number) * 1e-9 for name, number in re.findall(r"(tswitch\d|tstop)\s*=\s*([\d.]+)n", deck)}
+    plan = schedule.plan(["delay"] * 4)
+    assert [values[f"tswitch{n}"] for n in range(1, 5)] == pytest.approx(plan.switches)
+    assert values["tstop"] == pytest.approx(plan.stop)
