@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl model tables canceller test check clean
+.PHONY: all deps rtl model tables canceller sfdr-long test check clean
 
 all: rtl model
 
@@ -42,6 +42,10 @@ tables:
 
 canceller: deps all
 	signoff sim signoff/fultap.toml cancel --corner tt
+
+# five tone periods at every corner, 1 MHz bins; too long for CI
+sfdr-long: deps all
+	signoff sim signoff/fultap.toml sfdr --at periods=5
 
 test: deps all
 	$(PYTHON) -m pytest -q tests

@@ -4,6 +4,25 @@
 
 .include ../cells/fultap_top.sp
 
+* ===========================================================================
+* Idle DAC
+* ===========================================================================
+* A DAC at code 0: its 31 units merged, since every half group cancels and
+* only the tail current and the drains reach the summing nodes. Sizes are the
+* unit's, as drawn in fultap_dac.sp.
+
+.subckt fultap_onetap_idle VDDA VSSA GATE DP DN TG
+XMTP  SP  TG    VDDA  VDDA  sg13_lv_pmos  w=4u  l=1u    ng=1  m=31  ad=1.16p  as=1.16p  pd=8.58u  ps=8.58u
+XMTN  SN  TG    VDDA  VDDA  sg13_lv_pmos  w=4u  l=1u    ng=1  m=31  ad=1.16p  as=1.16p  pd=8.58u  ps=8.58u
+XMP   DP  GATE  SP    VDDA  sg13_lv_pmos  w=4u  l=0.3u  ng=1  m=31  ad=1.16p  as=1.16p  pd=8.58u  ps=8.58u
+XMN   DN  GATE  SN    VDDA  sg13_lv_pmos  w=4u  l=0.3u  ng=1  m=31  ad=1.16p  as=1.16p  pd=8.58u  ps=8.58u
+XRS   SP  SN    VSSA  rppd  w=0.5u  l=132u  b=0  m=31
+.ends fultap_onetap_idle
+
+* ===========================================================================
+* One tap
+* ===========================================================================
+
 .subckt fultap_onetap VDDA VSSA VDDD VSSD TXP TXN SUMP SUMN OUTP OUTN CK RSTN
 + DSEL0_0 DSEL0_1 DSEL0_2 DSEL1_0 DSEL1_1 DSEL1_2 DSEL2_0 DSEL2_1 DSEL2_2 DSEL3_0 DSEL3_1 DSEL3_2
 + CODE0_0 CODE0_1 CODE0_2 CODE0_3 CODE0_4 CODE0_5 CODE1_0 CODE1_1 CODE1_2 CODE1_3 CODE1_4 CODE1_5
@@ -47,30 +66,30 @@ XTAP0  VDDA VSSA VDDD VSSD TXP TXN SUMP SUMN VCM IB0
 * ===========================================================================
 * Taps 1 to 3 keep their delay cells, which track and load TX as in the
 * macro; they hold trim 8 and never release, since their hold nodes reach no
-* DAC here. Their DACs sit at code 0, where every half group cancels: each is
-* stood in for by one unit at m = 31 with its inputs at VCM, which returns the
-* same tail current to the summing nodes and loads them with the same drains.
+* DAC here. Their DACs sit at code 0 with their inputs at VCM, stood in for by
+* merged units that return the same tail current to the summing nodes and
+* load them with the same drains.
 
 XDEL1   VDDA VSSA TXP TXN HOLD1P HOLD1N VCM
 +        T0 T1 T2 T3 T4 B0 B1 B2 B3 B4 VSSD VSSD VSSD VSSD VSSD RST CON
 +        VSSD VSSD VSSD VDDD VDDD VDDD VDDD VSSD
 +        fultap_delay
 XREF1   IB1 IB1 VDDA VDDA  sg13_lv_pmos  w=8u  l=1u  ng=2  ad=2.32p  as=2.32p  pd=16.58u  ps=16.58u
-XIDLE1  VDDA VSSA VCM VCM SUMN SUMP IB1  fultap_dac_unit  m=31
+XIDLE1  VDDA VSSA VCM SUMN SUMP IB1  fultap_onetap_idle
 
 XDEL2   VDDA VSSA TXP TXN HOLD2P HOLD2N VCM
 +        T0 T1 T2 T3 T4 B0 B1 B2 B3 B4 VSSD VSSD VSSD VSSD VSSD RST CON
 +        VSSD VSSD VSSD VDDD VDDD VDDD VDDD VSSD
 +        fultap_delay
 XREF2   IB2 IB2 VDDA VDDA  sg13_lv_pmos  w=8u  l=1u  ng=2  ad=2.32p  as=2.32p  pd=16.58u  ps=16.58u
-XIDLE2  VDDA VSSA VCM VCM SUMN SUMP IB2  fultap_dac_unit  m=31
+XIDLE2  VDDA VSSA VCM SUMN SUMP IB2  fultap_onetap_idle
 
 XDEL3   VDDA VSSA TXP TXN HOLD3P HOLD3N VCM
 +        T0 T1 T2 T3 T4 B0 B1 B2 B3 B4 VSSD VSSD VSSD VSSD VSSD RST CON
 +        VSSD VSSD VSSD VDDD VDDD VDDD VDDD VSSD
 +        fultap_delay
 XREF3   IB3 IB3 VDDA VDDA  sg13_lv_pmos  w=8u  l=1u  ng=2  ad=2.32p  as=2.32p  pd=16.58u  ps=16.58u
-XIDLE3  VDDA VSSA VCM VCM SUMN SUMP IB3  fultap_dac_unit  m=31
+XIDLE3  VDDA VSSA VCM SUMN SUMP IB3  fultap_onetap_idle
 
 * ===========================================================================
 * Wire loads

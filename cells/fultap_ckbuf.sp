@@ -34,14 +34,11 @@ XAM    VDDD VSSD  CK3    CKB3   fultap_ckbuf_inv  wn=2u    wp=4u
 XAO    VDDD VSSD  CKB3   CKI    fultap_ckbuf_inv  wn=8u    wp=16u
 
 * phase generator clock
-* L 0.5 um stages lag CKI by 0.61 ns at ff_hot and 0.91 ns at ss_cold, so the
-* phase bits move well after the windows close and before the next half opens
-XLD1   VDDD VSSD  CKI    CKL1   fultap_ckbuf_inv  wn=0.3u  wp=0.6u  l=0.5u
-XLD2   VDDD VSSD  CKL1   CKL2   fultap_ckbuf_inv  wn=0.3u  wp=0.6u  l=0.5u
-XLD3   VDDD VSSD  CKL2   CKL3   fultap_ckbuf_inv  wn=0.3u  wp=0.6u  l=0.5u
-XLD4   VDDD VSSD  CKL3   CKL4   fultap_ckbuf_inv  wn=0.3u  wp=0.6u  l=0.5u
-XLB1   VDDD VSSD  CKL4   CKL5   fultap_ckbuf_inv  wn=0.5u  wp=1u
-XLB2   VDDD VSSD  CKL5   CKL    fultap_ckbuf_inv  wn=2u    wp=4u
+* Taken after the input stage, so CKL leads CKI by about 0.1 ns. The phase
+* generator's outputs follow CKL by 1.08 ns in co-simulation, so its bits
+* change about 0.95 ns after the CKI edge that closes their windows and 0.5 ns
+* before the next half opens. 2/4 um for the bridge input and wire.
+XLB    VDDD VSSD  CKB1   CKL    fultap_ckbuf_inv  wn=2u    wp=4u
 
 * wire loads
 * short local nets inside the buffer

@@ -44,42 +44,20 @@ XMPC  Y    C  VDDD  VDDD  sg13_lv_pmos  w={wp}  l=0.13u  ng=1  ad={wp*0.34u}  as
 XAND   VDDD VSSD  EN CLK  BOTHB  fultap_drv_nand
 
 * opening delay
-* three 0.5/1 um stages; with the NAND they set the filter width
+* five 0.5/1 um stages; with the NAND they set the filter width, and they
+* hold a release window shut until the top-plate window of its path has closed
 XD1    VDDD VSSD  BOTHB  D1  fultap_drv_inv  wn=0.5u  wp=1u
 XD2    VDDD VSSD  D1     D2  fultap_drv_inv  wn=0.5u  wp=1u
 XD3    VDDD VSSD  D2     D3  fultap_drv_inv  wn=0.5u  wp=1u
+XD4    VDDD VSSD  D3     D4  fultap_drv_inv  wn=0.5u  wp=1u
+XD5    VDDD VSSD  D4     D5  fultap_drv_inv  wn=0.5u  wp=1u
 
 * window and switch driver
 * 2.5 um NAND3, 40 ps into the output inverter gate
-XWIN   VDDD VSSD  EN CLK D3  WINB  fultap_drv_nand3
+XWIN   VDDD VSSD  EN CLK D5  WINB  fultap_drv_nand3
 XOUT   VDDD VSSD  WINB  OUT   fultap_drv_inv  wn={wn}  wp={wp}
 
 .ends fultap_drv_gate
-
-* OUT as above; LATE opens with it and closes two gates later.
-.subckt fultap_drv_track VDDD VSSD EN CLK OUT LATE wn=4u wp=8u
-
-* enable and clock
-* 0.6/0.6 um stack, light load on the CK net
-XAND   VDDD VSSD  EN CLK  BOTHB  fultap_drv_nand
-
-* opening delay
-* three 0.5/1 um stages; D1 sets the top-plate lag
-XD1    VDDD VSSD  BOTHB  D1  fultap_drv_inv  wn=0.5u  wp=1u
-XD2    VDDD VSSD  D1     D2  fultap_drv_inv  wn=0.5u  wp=1u
-XD3    VDDD VSSD  D2     D3  fultap_drv_inv  wn=0.5u  wp=1u
-
-* bottom-plate window
-* 2.5 um NAND3, 40 ps into the output inverter gate
-XWIN   VDDD VSSD  EN CLK D3  WINB  fultap_drv_nand3
-XOUT   VDDD VSSD  WINB  OUT   fultap_drv_inv  wn={wn}  wp={wp}
-
-* top-plate window
-* 2 um NAND for the same output chain
-XLWIN  VDDD VSSD  D1 D3  LWINB  fultap_drv_nand  wn=2u  wp=2u
-XLATE  VDDD VSSD  LWINB  LATE   fultap_drv_inv  wn={wn}  wp={wp}
-
-.ends fultap_drv_track
 
 * ===========================================================================
 * Shared track windows
@@ -89,9 +67,15 @@ XLATE  VDDD VSSD  LWINB  LATE   fultap_drv_inv  wn={wn}  wp={wp}
 
 .subckt fultap_drv_shared VDDD VSSD EN CLK OUT LATE
 
-* window pair
-* 4/8 um first output, as for one cell
-XWIN   VDDD VSSD  EN CLK  BW  TW  fultap_drv_track
+* bottom-plate window
+* the delayed AND of the phase bit and CKB
+XWIN   VDDD VSSD  EN CLK  BW  fultap_drv_gate
+
+* top-plate window
+* The bottom-plate window two gates later, so it closes about 60 ps after it
+* and passes no pulse that the bottom-plate window did not.
+XL1    VDDD VSSD  BW   BWB   fultap_drv_inv  wn=2u  wp=4u
+XLI    VDDD VSSD  BWB  TW    fultap_drv_inv  wn=4u  wp=8u
 
 * output buffers
 * taper of 3 to 16/32 um, 40 ps edges on eight 31 um gates and 40 fF of wire

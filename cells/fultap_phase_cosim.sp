@@ -27,7 +27,10 @@ ALOGIC  [ckl_d rstn_d dsel0_d dsel1_d dsel2_d dsel3_d dsel4_d dsel5_d dsel6_d ds
 +        rel7_d rel8_d rel9_d rel10_d rel11_d rel12_d rel13_d rel14_d rel15_d rel16_d rel17_d
 +        rel18_d rel19_d]  null  fultap_phase_vvp
 
-.model fultap_phase_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fultap_phase.vvp"]
+* The 1 ns output delay is kept on purpose: with 1 ps, Icarus stopped on
+* "time reversal" whenever ngspice rejected a step just after a clock edge.
+* The clock buffer takes CKL early to make up for it.
+.model fultap_phase_vvp d_cosim simulation="ivlng" delay=1n sim_args=["$ROOT/build/rtl/fultap_phase.vvp"]
 
 * ---------------------------------------------------------------------------
 * Outputs

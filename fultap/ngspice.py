@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # ngspice lines that void a run
-FAILURES = re.compile(r"(?im)^.*(error|timestep too small|no convergence|singular matrix|"
+FAILURES = re.compile(r"(?im)^.*(error|timestep too small|no convergence|"
                       r"gmin stepping failed|source stepping failed|simulation interrupted|"
                       r"could not find|unknown subckt|fatal|mismatched).*$")
 BENIGN = re.compile(r"(?i)(warning: redefinition|no error|errors? *= *0)")

@@ -17,6 +17,7 @@ from fultap.tone import MeasureError, read_columns
 
 TONE_HZ          = 5e6
 PERIODS          = 1
+SETTLE_S         = 40e-9
 SAMPLE_S         = 0.1e-9
 BAND_HZ          = (0.5e6, 40e6)
 INTERLEAVE_HZ    = (54e6, 74e6)
@@ -94,6 +95,14 @@ def figures(time, value, tone_hz=TONE_HZ, periods=PERIODS, sample_s=SAMPLE_S):
 # Command line
 # ---------------------------------------------------------------------------
 
+def record_periods(time, tone_hz=TONE_HZ, settle=SETTLE_S):
+    """Whole tone periods that the deck recorded after settling: one in CI, more in make sfdr-long."""
+    periods = int((time[-1] - time[0] - settle) * tone_hz + 1e-6)
+    if periods < 1:
+        raise MeasureError(f"the wave covers {time[-1] - time[0]:.4g} s, less than one period after settling")
+    return periods
+
+
 def report(folder):
     """Figure lines for every wave that the deck wrote; there must be one at least."""
     folder = Path(folder)
@@ -104,7 +113,7 @@ def report(folder):
     for name, path in found.items():
         stem = path.name
         time, (value,) = read_columns(path, 1)
-        result = figures(time, value)
+        result = figures(time, value, periods=record_periods(time))
         prefix = "" if name == "sfdr_db" else stem[len("sfdr_"):] + "_"
         lines.append(f"{name} = {result['sfdr_db']:.3f}")
         for key, number in result.items():

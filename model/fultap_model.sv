@@ -77,7 +77,8 @@ module fultap_model #(
                * $sin(2.0 * PI * f_mhz * 1e-3 * tap_delay_ns[k]);
     endfunction
 
-    // residual H - sum of w_t / 31 * T_t, over |H|, in dB of cancellation
+    // the taps add to the channel at the summing node: residual H + sum of
+    // w_t / 31 * T_t, over |H|, in dB of cancellation
     function automatic real cancellation_db(input real f_mhz);
         real h_re, h_im, r_re, r_im;
         h_re = channel_re(f_mhz);
@@ -85,8 +86,8 @@ module fultap_model #(
         r_re = h_re;
         r_im = h_im;
         for (int t = 0; t < TAPS; t++) begin
-            r_re -= weight_code[t] * tap_re(t, delay_code[t], f_mhz) / FULL_SCALE;
-            r_im -= weight_code[t] * tap_im(t, delay_code[t], f_mhz) / FULL_SCALE;
+            r_re += weight_code[t] * tap_re(t, delay_code[t], f_mhz) / FULL_SCALE;
+            r_im += weight_code[t] * tap_im(t, delay_code[t], f_mhz) / FULL_SCALE;
         end
         if (r_re * r_re + r_im * r_im < 1e-30)
             return 200.0;
@@ -108,7 +109,7 @@ module fultap_model #(
     // Least squares over the grid
     // -----------------------------------------------------------------------
     // Normal equations M x = b with M_ij = sum Re(A_i conj A_j) and
-    // b_i = sum Re(H conj A_i), solved by Gaussian elimination with pivoting.
+    // b_i = -sum Re(H conj A_i), solved by Gaussian elimination with pivoting.
 
     real weight_real [0:TAPS-1];
 
@@ -127,7 +128,7 @@ module fultap_model #(
                 real ai_im = tap_im(i, delay_code[i], f);
                 for (int j = 0; j < TAPS; j++)
                     m[i][j] += ai_re * tap_re(j, delay_code[j], f) + ai_im * tap_im(j, delay_code[j], f);
-                m[i][TAPS] += channel_re(f) * ai_re + channel_im(f) * ai_im;
+                m[i][TAPS] -= channel_re(f) * ai_re + channel_im(f) * ai_im;
             end
         end
 

@@ -2,7 +2,7 @@
 // fultap_phase.sv    Five-phase ring with track and release windows
 // ===========================================================================
 
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
 
 module fultap_phase (
     input  logic        clk,

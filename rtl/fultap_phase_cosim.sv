@@ -2,7 +2,7 @@
 // fultap_phase_cosim.sv    Phase generator on one input and one output vector
 // ===========================================================================
 
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
 
 // d_cosim hands over the first node of each list as the most significant bit,
 // so both vectors count upward from 0 to keep list order and bit index equal.

@@ -115,3 +115,10 @@ def test_report_high_cm_wave_alone(tmp_path, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert "sfdr_db" not in figures
     assert float(figures["sfdr_cm200_db"]) == pytest.approx(52, abs=0.5)
+
+
+def test_record_length_sets_the_periods():
+    assert sfdr.record_periods(np.linspace(0, 245e-9, 100)) == 1
+    assert sfdr.record_periods(np.linspace(0, 1045e-9, 100)) == 5
+    with pytest.raises(MeasureError):
+        sfdr.record_periods(np.linspace(0, 200e-9, 100))
