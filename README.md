@@ -23,13 +23,53 @@ the tap codes for a channel by least squares, and a Python production procedure 
 
 ## 1. Results
 
-Every figure below comes from a run of this revision: the bench, the corner and whether it is the schematic (the
-hand-written SPICE netlists with junction areas and estimated wire loads), the model, or an extracted layout. No
-block is drawn yet, so no figure comes from a layout.
+The table lists each row of the sign-off with its limit and the figures of one run of `bash .ci/run` on a clean
+clone of this revision's circuits and benches. Each figure names its bench and whether it comes from the schematic
+(the hand-written SPICE netlists with junction areas and estimated wire loads) or the model; no block is drawn yet,
+so none comes from a layout. Figures at every corner are given as tt / ss_cold / ff_hot.
 
-RESULTS-TABLE
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| delay_error | ≤ 0.3 ns | 0.047 / 0.147 / 0.089 ns (tt / ss_cold / ff_hot) | delay bench, one tap, schematic | met |
+| trim_yield | ≥ 0.95 | 1.00 (20 of 20 samples within 2 % at ss_cold) | trim bench, one tap, schematic | met |
+| sfdr | ≥ 50 dB | 61.5 / 56.1 / 60.0 dB | sfdr bench, one tap, schematic | met |
+| sfdr_tx_cm_high (own row) | ≥ 50 dB | 57.6 dB at ss_cold, TX CM 0.20 V | sfdr_cm200 bench, one tap, schematic | met |
+| cancel_typ | ≥ 20 dB | 35.6 dB at tt (0.378 V/V off, 0.0063 V/V on) | cancel bench, whole macro, schematic, codes from the model | met |
+| cancel_corners | ≥ 15 dB | 35.6 / 49.9 / 35.7 dB | cancel bench, whole macro, schematic | met |
+| power | ≤ 7 mW | 5.44 mW at tt (1.10 mW of it the OpenSTA estimate of the phase generator) | power bench, whole macro, schematic | met |
+| tia_pm_dm | ≥ 45 deg | 68.0 / 72.9 / 62.1 deg | stability bench, schematic | met |
+| tia_pm_cm | ≥ 45 deg | 88.0 / 88.8 / 88.3 deg | stability bench, schematic | met |
+| sum_pm_cm | ≥ 45 deg | 87.9 / 84.7 / 92.8 deg | stability bench, schematic | met |
+| startup_time | ≤ 5 µs | 0.89 / 0.92 / 0.85 µs | startup bench, schematic | met |
+| model_gain | ≤ 0.2 dB | no bench yet | | open |
+| model_cancel | ≥ 25 dB | 33.1 / 37.6 / 32.4 dB, worst of channels A and B, 0.25 to 10 MHz | model bench: the model on a same-corner one-tap characterisation | met |
+| model_cancel_20mhz (stretch) | ≥ 30 dB | 33.5 / 37.6 / 32.4 dB, 0.25 to 20 MHz, codes fitted to that band | model bench | met (gates nothing) |
+| trim_range_up, trim_range_down (own rows) | ≥ 10 % | +13.8 % and -15.1 % at ss_cold | trimrange bench, one tap, schematic | met |
+| logic_bench, logic_reset, flow_* | | no bench or flow yet | | open |
 
-## 2. Use
+The open rows and the parts not built yet stand in signoff/pending, which CI prints. The transistor runs cost
+about 60 µs of CPU per MOSFET per accepted step (delay bench at tt: 1008 MOSFETs, 21203 steps, 1418 s), eight
+times the plan's figure; the whole CI run took 74 minutes on eight cores, against the 30 minutes aimed at.
+
+## 2. Design in brief
+
+Each delay cell samples TXP/TXN on bottom-plate switched cap_cmim paths, Cs0 = 750 fF and trim segments of
+Cu = Cs0/45 per side, and releases onto the hold node together with a reset array that holds the trim complement,
+so the total capacitance stays 1 pF per side and the gain is linear in the trim code. Track windows are shared by
+the four cells; each tap has its own release windows. The windows are delayed ANDs of the phase bits with the
+buffered clock. The phase generator is clocked after the clock buffer's input stage, and the 1 ns output delay of
+its co-simulation puts its bits between the windows; real flip-flops will need a later clock (design review, DR-2). The DAC units are PMOS pairs
+with split 5 µA tails and a 67 kΩ rppd between the sources; a group whose bit is off drives its halves with
+opposite signs, so the hold node and the summing-node current do not move with the weight. The TIA has a 2 kΩ
+rppd feedback, a resistive-sense output CMFB, and a second common-mode loop that drives the summing-node sinks.
+
+The benches of one tap run benches/onetap.sp: the tap under test, the shared windows, the other three delay cells
+as load on TX, and the idle DACs as merged units on the summing nodes. The cancel and power benches run the whole
+macro. The cancel bench characterises the tap at each delay code at its own corner, measures the summing-node
+transimpedance, lets the real-number model pick the delay codes and weights for channel A (+0.80 G_FS at
+τ0 + 1.4 ns, -0.45 G_FS at τ0 + 7.9 ns), and runs the canceller off and then on in one transient.
+
+## 3. Use
 
 Two commands do everything on a machine with the tools listed below:
 
@@ -37,6 +77,9 @@ Two commands do everything on a machine with the tools listed below:
 |---|---|
 | `make canceller` | builds the phase generator and the model, characterises the tap at typical, picks codes with the model and runs the whole canceller off and on (`signoff sim signoff/fultap.toml cancel --corner tt`) |
 | `make check` | installs the Python packages, runs the unit tests, then `signoff run` on every configuration in signoff/ |
+
+`make sfdr-long` runs the sfdr bench with five tone periods (1 MHz bins) at every corner; it takes too long for
+CI, and its unit tests of off-bin spurs are listed as expected misses of the one-period record.
 
 `bash .ci/run` is what CI runs: it installs what is missing, runs `make check`, and prints the open items.
 
@@ -46,7 +89,7 @@ under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run` p
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list
 (signoff/pending), which CI prints.
 
-## 3. Layout of the repository
+## 4. Layout of the repository
 
 The following folders hold the sources.
 
