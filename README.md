@@ -51,7 +51,7 @@ The open rows and the parts not built yet stand in signoff/pending, which CI pri
 about 60 µs of CPU per MOSFET per accepted step (delay bench at tt: 1008 MOSFETs, 21203 steps, 1418 s), eight
 times the plan's figure; the whole CI run took 74 minutes on eight cores, against the 30 minutes aimed at.
 
-## 2. Design in brief
+## 2. Design summary
 
 Each delay cell samples TXP/TXN on bottom-plate switched cap_cmim paths, Cs0 = 750 fF and trim segments of
 Cu = Cs0/45 per side, and releases onto the hold node together with a reset array that holds the trim complement,
