@@ -3,7 +3,6 @@
 # ===========================================================================
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -11,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from fultap import schedule
-from fultap.tone import MeasureError, delay_of, fit, read_columns
+from fultap.tone import MeasureError, delay_of, fit, post_main, read_columns
 
 # ---------------------------------------------------------------------------
 # Bench timing
@@ -306,15 +305,7 @@ def report(folder, root=None):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        lines = report(folder, Path(__file__).resolve().parent.parent)
-    except (OSError, MeasureError) as error:
-        print(f"delay: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return post_main(lambda folder: report(folder, Path(__file__).resolve().parent.parent), "delay", argv)
 
 
 if __name__ == "__main__":

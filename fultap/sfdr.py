@@ -3,13 +3,12 @@
 # ===========================================================================
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from fultap.tone import MeasureError, read_columns
+from fultap.tone import MeasureError, post_main, read_columns
 
 # ---------------------------------------------------------------------------
 # Measurement settings
@@ -123,15 +122,7 @@ def report(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        lines = report(folder)
-    except (OSError, MeasureError) as error:
-        print(f"sfdr: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return post_main(report, "sfdr", argv)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,8 @@
 # ===========================================================================
 
 import math
+import os
+import sys
 
 import numpy as np
 
@@ -92,3 +94,20 @@ def read_complex(path):
     if data.shape[0] < 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: expected frequency, real and imaginary columns")
     return data[:, 0], data[:, 1], data[:, 2]
+
+
+# ---------------------------------------------------------------------------
+# Post scripts
+# ---------------------------------------------------------------------------
+
+def post_main(report, label, argv=None):
+    """Print the figure lines of report(folder) for a bench's post script; 1 on any failure."""
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        lines = report(folder)
+    except (OSError, MeasureError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
