@@ -44,7 +44,7 @@ GN2  sumn  0     ch2  0  {gpath2}
 * Run
 * ===========================================================================
 
-.tran 20p {tstop} 0 50p
+.tran 20p {tstop} 0 {tmax}
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ FULTAP tap delay against delay code, one tap at full scale
 .param dsel0a=0  dsel0b=1  dsel0c=2  dsel0d=3  dsel0e=4
 .param code0a=31 code0b=31 code0c=31 code0d=31 code0e=31
 
-.tran 20p {tstop} 0 50p
+.tran 20p {tstop} 0 {tmax}
 
 * ===========================================================================
 * Run

@@ -18,7 +18,7 @@ FULTAP tap delay against weight, one tap at delay code 2
 .param dsel0a=2  dsel0b=2  dsel0c=2  dsel0d=2  dsel0e=2
 .param code0a=31 code0b=8  code0c=8  code0d=8  code0e=8
 
-.tran 20p {tstop} 0 50p
+.tran 20p {tstop} 0 {tmax}
 
 * ===========================================================================
 * Run

@@ -10,8 +10,12 @@
 * once XSPICE devices are present; xtrtol restores the analog default.
 .option rshunt=1e9 xtrtol=7
 
-* KLU and reltol 1e-3 more than halve the run time of the whole macro.
-.option klu method=gear reltol=1e-3
+* KLU and reltol 1e-3 more than halve the run time of the whole macro. The
+* default chgtol of 10 fC lets the step control ignore the sampling charges
+* (50 fC full scale on 1 pF), which moved the full-scale gain by 0.4 %; at
+* 0.1 fC trap and gear agree within 0.02 % and lie within 0.05 % of a run
+* at reltol 5e-5 and 25 ps (make convergence).
+.option klu method=trap reltol=1e-3 chgtol=1e-16
 
 * ===========================================================================
 * Settings
@@ -22,6 +26,13 @@
 .param vtxcm    = 0.15
 .param vtxamp   = 0.05
 .param cload    = 2p
+
+* phase generator clock-to-output, the short end of the kit flip-flop's
+* bracket (0.13 to 0.42 ns), where the window race is closest
+.param tcq      = 0.13n
+
+* largest time step
+.param tmax     = 50p
 .param tswitch1 = 1  tswitch2 = 2  tswitch3 = 3  tswitch4 = 4
 .param dsel0a=0  dsel0b=0  dsel0c=0  dsel0d=0  dsel0e=0
 .param dsel1a=1  dsel1b=1  dsel1c=1  dsel1d=1  dsel1e=1

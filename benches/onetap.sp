@@ -20,6 +20,52 @@ XRS   SP  SN    VSSA  rppd  w=0.5u  l=132u  b=0  m=31
 .ends fultap_onetap_idle
 
 * ===========================================================================
+* Three loading delay cells
+* ===========================================================================
+* Taps 1 to 3 track with tap 0 and never release here, so one cell with
+* every device three times as wide loads TX, VCM and the shared windows as
+* the three would. ngspice takes no m on a subcircuit instance, so the widths
+* and cap lengths carry the factor. Each path keeps trim 8 folded into its
+* sampling cap (Cs0 + 8 Cu); the open segments' junctions are left out.
+
+.subckt fultap_onetap_load_side VSSA TX HOLD VCM T B R
+XMT   TOP  T  TX    VSSA  sg13_lv_nmos  w=93.6u  l=0.13u  ng=24  ad=17.78p  as=21.29p  pd=102.7u  ps=127.9u
+XMB   BOT  B  VCM   VSSA  sg13_lv_nmos  w=93.6u  l=0.13u  ng=24  ad=17.78p  as=21.29p  pd=102.7u  ps=127.9u
+XMR   HOLD R  TOP   VSSA  sg13_lv_nmos  w=46.8u  l=0.13u  ng=12  ad=8.892p  as=12.40p  pd=51.36u  ps=76.56u
+XMRB  BOT  R  VCM   VSSA  sg13_lv_nmos  w=46.8u  l=0.13u  ng=12  ad=8.892p  as=12.40p  pd=51.36u  ps=76.56u
+
+* Cs0 + 8 Cu = 883 fF, three times: 22.31 um by 66.93 um and 3.28 um by 79.83 um
+XC0   TOP  BOT  cap_cmim  w=22.31u  l=66.93u
+XC3   TOP  BOT  cap_cmim  w=3.28u   l=79.83u
+.ends fultap_onetap_load_side
+
+.subckt fultap_onetap_load VSSA TXP TXN HOLDP HOLDN VCM T0 T1 T2 T3 T4 B0 B1 B2 B3 B4 R RST CON
+XP0  VSSA TXP HOLDP VCM T0 B0 R  fultap_onetap_load_side
+XP1  VSSA TXP HOLDP VCM T1 B1 R  fultap_onetap_load_side
+XP2  VSSA TXP HOLDP VCM T2 B2 R  fultap_onetap_load_side
+XP3  VSSA TXP HOLDP VCM T3 B3 R  fultap_onetap_load_side
+XP4  VSSA TXP HOLDP VCM T4 B4 R  fultap_onetap_load_side
+XN0  VSSA TXN HOLDN VCM T0 B0 R  fultap_onetap_load_side
+XN1  VSSA TXN HOLDN VCM T1 B1 R  fultap_onetap_load_side
+XN2  VSSA TXN HOLDN VCM T2 B2 R  fultap_onetap_load_side
+XN3  VSSA TXN HOLDN VCM T3 B3 R  fultap_onetap_load_side
+XN4  VSSA TXN HOLDN VCM T4 B4 R  fultap_onetap_load_side
+
+* reset arrays at trim 8, 7 Cu each, three times
+XMCP  ARRP  CON  HOLDP  VSSA  sg13_lv_nmos  w=23.4u  l=0.13u  ng=6  ad=4.446p  as=7.956p  pd=25.68u  ps=50.88u
+XMZP  ARRP  RST  VCM    VSSA  sg13_lv_nmos  w=11.7u  l=0.13u  ng=3  ad=3.978p  as=3.978p  pd=25.44u  ps=25.44u
+XCAP  ARRP  VCM  cap_cmim  w=3.28u  l=69.52u
+XMCN  ARRN  CON  HOLDN  VSSA  sg13_lv_nmos  w=23.4u  l=0.13u  ng=6  ad=4.446p  as=7.956p  pd=25.68u  ps=50.88u
+XMZN  ARRN  RST  VCM    VSSA  sg13_lv_nmos  w=11.7u  l=0.13u  ng=3  ad=3.978p  as=3.978p  pd=25.44u  ps=25.44u
+XCAN  ARRN  VCM  cap_cmim  w=3.28u  l=69.52u
+
+* TX and hold bus wires of three cells
+Cw_txp    TXP    VSSA  90f
+Cw_txn    TXN    VSSA  90f
+Cw_vcm    VCM    VSSA  120f
+.ends fultap_onetap_load
+
+* ===========================================================================
 * One tap
 * ===========================================================================
 
@@ -66,28 +112,16 @@ XTAP0  VDDA VSSA VDDD VSSD TXP TXN SUMP SUMN VCM IB0
 * ===========================================================================
 * Taps 1 to 3 keep their delay cells, which track and load TX as in the
 * macro; they hold trim 8 and never release, since their hold nodes reach no
-* DAC here. Their DACs sit at code 0 with their inputs at VCM, stood in for by
-* merged units that return the same tail current to the summing nodes and
-* load them with the same drains.
+* DAC here. One scaled cell stands for the three. Their DACs sit at code 0
+* with their inputs at VCM, stood in for by merged units that return the same
+* tail current to the summing nodes and load them with the same drains.
 
-XDEL1   VDDA VSSA TXP TXN HOLD1P HOLD1N VCM
-+        T0 T1 T2 T3 T4 B0 B1 B2 B3 B4 VSSD VSSD VSSD VSSD VSSD RST CON
-+        VSSD VSSD VSSD VDDD VDDD VDDD VDDD VSSD
-+        fultap_delay
+XLOAD   VSSA TXP TXN HOLDLP HOLDLN VCM T0 T1 T2 T3 T4 B0 B1 B2 B3 B4 VSSD RST CON  fultap_onetap_load
+
 XREF1   IB1 IB1 VDDA VDDA  sg13_lv_pmos  w=8u  l=1u  ng=2  ad=2.32p  as=2.32p  pd=16.58u  ps=16.58u
 XIDLE1  VDDA VSSA VCM SUMN SUMP IB1  fultap_onetap_idle
-
-XDEL2   VDDA VSSA TXP TXN HOLD2P HOLD2N VCM
-+        T0 T1 T2 T3 T4 B0 B1 B2 B3 B4 VSSD VSSD VSSD VSSD VSSD RST CON
-+        VSSD VSSD VSSD VDDD VDDD VDDD VDDD VSSD
-+        fultap_delay
 XREF2   IB2 IB2 VDDA VDDA  sg13_lv_pmos  w=8u  l=1u  ng=2  ad=2.32p  as=2.32p  pd=16.58u  ps=16.58u
 XIDLE2  VDDA VSSA VCM SUMN SUMP IB2  fultap_onetap_idle
-
-XDEL3   VDDA VSSA TXP TXN HOLD3P HOLD3N VCM
-+        T0 T1 T2 T3 T4 B0 B1 B2 B3 B4 VSSD VSSD VSSD VSSD VSSD RST CON
-+        VSSD VSSD VSSD VDDD VDDD VDDD VDDD VSSD
-+        fultap_delay
 XREF3   IB3 IB3 VDDA VDDA  sg13_lv_pmos  w=8u  l=1u  ng=2  ad=2.32p  as=2.32p  pd=16.58u  ps=16.58u
 XIDLE3  VDDA VSSA VCM SUMN SUMP IB3  fultap_onetap_idle
 

@@ -10,6 +10,7 @@ Phase generator co-simulation at 320 MHz
 * ---------------------------------------------------------------------------
 
 .param period = 3.125n
+.param tcq    = 0.13n
 
 VCK    CK     0  pulse(0 {vddd} 0.5n 50p 50p {period/2 - 50p} {period})
 RCK    CK     CKL  50

@@ -10,7 +10,7 @@ FULTAP whole-macro power from both supplies
 .param code0a=9  code1a=26  code2a=-22  code3a=-2
 .param tstop = 140n
 
-.tran 20p {tstop} 0 50p
+.tran 20p {tstop} 0 {tmax}
 
 .control
 set num_threads=1

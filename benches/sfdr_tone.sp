@@ -20,6 +20,7 @@
 
 .csparam tstop  = {tsettle + periods/ftone}
 .csparam txcm   = {vtxcm}
+.csparam tstep  = {tmax}
 
 * ===========================================================================
 * Run
@@ -35,7 +36,7 @@ set num_threads=1
 optran 1 1 1 0 0 0
 
 save v(outp) v(outn)
-tran 0.1n $&tstop 0 50p
+tran 0.1n $&tstop 0 $&tstep
 let outd = v(outp) - v(outn)
 if txcm gt 0.175
   wrdata sfdr_cm200 outd

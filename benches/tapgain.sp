@@ -15,7 +15,7 @@ FULTAP full-scale gain of tap 0 from one tone
 .param code0a=31 code0b=31 code0c=31
 .param tstop = 107.5n
 
-.tran 20p {tstop} 0 50p
+.tran 20p {tstop} 0 {tmax}
 
 .control
 set num_threads=1

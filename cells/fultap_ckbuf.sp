@@ -34,11 +34,10 @@ XAM    VDDD VSSD  CK3    CKB3   fultap_ckbuf_inv  wn=2u    wp=4u
 XAO    VDDD VSSD  CKB3   CKI    fultap_ckbuf_inv  wn=8u    wp=16u
 
 * phase generator clock
-* Taken after the input stage, so CKL leads CKI by about 0.2 ns at tt. The
-* phase generator's outputs follow CKL by 1.08 ns in co-simulation, so its
-* bits change about 0.9 ns after the CKI edge that closes their windows and
-* 0.6 ns before the next half opens. 2/4 um for the bridge input and wire.
-XLB    VDDD VSSD  CKB1   CKL    fultap_ckbuf_inv  wn=2u    wp=4u
+* A copy of the CKI output stage, so the phase bits change one flip-flop
+* clock-to-output after the edge that closes their windows at the gates.
+* 2/4 um for the bridge input and wire.
+XLB    VDDD VSSD  CKB3   CKL    fultap_ckbuf_inv  wn=2u    wp=4u
 
 * wire loads
 * short local nets inside the buffer

@@ -14,8 +14,7 @@ AIN  [CKL RSTN DSEL0 DSEL1 DSEL2 DSEL3 DSEL4 DSEL5 DSEL6 DSEL7 DSEL8 DSEL9 DSEL1
 +    [ckl_d rstn_d dsel0_d dsel1_d dsel2_d dsel3_d dsel4_d dsel5_d dsel6_d dsel7_d dsel8_d
 +     dsel9_d dsel10_d dsel11_d]  fultap_phase_in
 
-* 50 ps stands in for the flip-flops' clock-to-output delay
-.model fultap_phase_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=50p fall_delay=50p
+.model fultap_phase_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
 
 * ---------------------------------------------------------------------------
 * Logic
@@ -27,10 +26,10 @@ ALOGIC  [ckl_d rstn_d dsel0_d dsel1_d dsel2_d dsel3_d dsel4_d dsel5_d dsel6_d ds
 +        rel7_d rel8_d rel9_d rel10_d rel11_d rel12_d rel13_d rel14_d rel15_d rel16_d rel17_d
 +        rel18_d rel19_d]  null  fultap_phase_vvp
 
-* The 1 ns output delay is kept on purpose: with 1 ps, Icarus stopped on
-* "time reversal" whenever ngspice rejected a step just after a clock edge.
-* The clock buffer takes CKL early to make up for it.
-.model fultap_phase_vvp d_cosim simulation="ivlng" delay=1n sim_args=["$ROOT/build/rtl/fultap_phase.vvp"]
+* The output delay is the flip-flops' clock-to-output less the 25 ps that
+* the output bridge's edge takes to mid-supply. The benches set tcq from the
+* kit's Liberty (tables/flop_tcq.py).
+.model fultap_phase_vvp d_cosim simulation="ivlng" delay={tcq-25p} sim_args=["$ROOT/build/rtl/fultap_phase.vvp"]
 
 * ---------------------------------------------------------------------------
 * Outputs

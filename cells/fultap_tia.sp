@@ -13,8 +13,8 @@ XMREF  IBIAS IBIAS VDDA VDDA sg13_lv_pmos w=5u   l=0.5u  ng=1  ad=1.45p as=1.45p
 
 * 20 uA into the NMOS reference of the fixed sinks
 XMPN   NREF  IBIAS VDDA VDDA sg13_lv_pmos w=10u  l=0.5u  ng=2  ad=2.9p  as=2.9p  pd=20.6u ps=20.6u
-* gm/ID 13 at 20 uA, reference of the fixed sinks
-XMNREF NREF  NREF  VSSA VSSA sg13_lv_nmos w=4u   l=0.5u  ng=1  ad=1.16p as=1.16p pd=8.6u  ps=8.6u
+* gm/ID 13 at 20 uA, reference of the fixed sinks; L 1u as theirs
+XMNREF NREF  NREF  VSSA VSSA sg13_lv_nmos w=8u   l=1u    ng=1  ad=2.32p as=2.32p pd=16.6u ps=16.6u
 
 * ---------------------------------------------------------------------------
 * First stage
@@ -27,7 +27,7 @@ XMT    TAIL  IBIAS VDDA VDDA sg13_lv_pmos w=100u l=0.5u  ng=10 ad=29p   as=29p  
 XM1    XP    SUMP  TAIL  TAIL sg13_lv_pmos w=48u  l=0.25u ng=8  ad=13.9p as=13.9p pd=96.6u  ps=96.6u
 XM2    XN    SUMN  TAIL  TAIL sg13_lv_pmos w=48u  l=0.25u ng=8  ad=13.9p as=13.9p pd=96.6u  ps=96.6u
 
-* loads, gm/ID 12 at 100 uA; L 0.5u for ro
+* loads, gm/ID 12 at 100 uA; L 0.5u for ro and to mirror into the second stage
 XM3    XP    XCM   VSSA VSSA sg13_lv_nmos w=16u  l=0.5u  ng=2  ad=4.64p as=4.64p pd=32.6u  ps=32.6u
 XM4    XN    XCM   VSSA VSSA sg13_lv_nmos w=16u  l=0.5u  ng=2  ad=4.64p as=4.64p pd=32.6u  ps=32.6u
 
@@ -105,9 +105,10 @@ XMS2   SCTL  VOCM  STAIL STAIL sg13_lv_pmos w=40u l=0.25u ng=4  ad=11.6p as=11.6
 XMS3   SDMP  SDMP  VSSA VSSA sg13_lv_nmos w=10u  l=0.5u  ng=1  ad=2.9p  as=2.9p  pd=20.6u  ps=20.6u
 XMS4   SCTL  SCTL  VSSA VSSA sg13_lv_nmos w=10u  l=0.5u  ng=1  ad=2.9p  as=2.9p  pd=20.6u  ps=20.6u
 
-* fixed sinks, 370 uA of the 620 uA the four DACs return per side; XMPN runs 20 % over at its low drain
-XMS5   SUMP  NREF  VSSA VSSA sg13_lv_nmos w=66u  l=0.5u  ng=6  ad=19.1p as=19.1p pd=132.6u ps=132.6u
-XMS6   SUMN  NREF  VSSA VSSA sg13_lv_nmos w=66u  l=0.5u  ng=6  ad=19.1p as=19.1p pd=132.6u ps=132.6u
+* fixed sinks, 370 uA of the 620 uA the four DACs return per side; XMPN runs 20 % over at its low drain.
+* Their mismatch was the largest term of the output offset at L 0.5u, so L is 1u; the gate is DC only.
+XMS5   SUMP  NREF  VSSA VSSA sg13_lv_nmos w=132u l=1u    ng=12 ad=38.3p as=38.3p pd=264.6u ps=264.6u
+XMS6   SUMN  NREF  VSSA VSSA sg13_lv_nmos w=132u l=1u    ng=12 ad=38.3p as=38.3p pd=264.6u ps=264.6u
 
 * controlled sinks, 250 uA each, up to 500 uA when SUM is high
 XMS7   SUMP  SCTL  VSSA VSSA sg13_lv_nmos w=50u  l=0.5u  ng=5  ad=14.5p as=14.5p pd=100.6u ps=100.6u

@@ -70,7 +70,8 @@ def code_settings(pick):
 def cancellation(path, windows=PLAN.windows):
     """Tone at OUT over TX with the canceller off (first window) and on (second)."""
     time, (transmit, out) = tone.read_columns(path, 2)
-    (off, on) = [tone.fit(time, out, TONE_HZ, start, stop - start) / tone.fit(time, transmit, TONE_HZ, start, stop - start)
+    (off, on) = [tone.fit(time, out, TONE_HZ, start, stop - start, schedule.FRAME)
+                 / tone.fit(time, transmit, TONE_HZ, start, stop - start, schedule.FRAME)
                  for start, stop in windows]
     if abs(off) == 0 or abs(on) == 0:
         raise tone.MeasureError(f"{path}: no tone at OUT")

@@ -92,6 +92,19 @@ def window_check(track, release, frame_list, start=0.0):
     return bad_frames, overlaps
 
 
+def windows(path, spans):
+    """Frames, bad frames and overlaps of the gate file, with the bottom-plate and release windows."""
+    gate_time, gates = read_columns(path, 3 * PATHS)
+    threshold = 0.5 * max(np.max(gate) for gate in gates)
+    track   = [intervals(gate_time, gate, threshold) for gate in gates[:PATHS]]
+    bottom  = [intervals(gate_time, gate, threshold) for gate in gates[PATHS:2 * PATHS]]
+    release = [intervals(gate_time, gate, threshold) for gate in gates[2 * PATHS:]]
+    frame_list = frames(spans)
+    bad_frames, overlaps = window_check(track, release, frame_list, start=RESET_S)
+    bad_bottom, _ = window_check(bottom, release, frame_list)
+    return len(frame_list), bad_frames + bad_bottom, overlaps, bottom, release
+
+
 # ---------------------------------------------------------------------------
 # Tone delay per code
 # ---------------------------------------------------------------------------
@@ -101,8 +114,8 @@ def code_figures(time, output, reference, spans=None, frequency=TONE_HZ):
     spans = measurement_spans() if spans is None else spans
     delays, gains = [], []
     for start, stop in spans:
-        out = fit(time, output, frequency, start, stop - start)
-        ref = fit(time, reference, frequency, start, stop - start)
+        out = fit(time, output, frequency, start, stop - start, schedule.FRAME)
+        ref = fit(time, reference, frequency, start, stop - start, schedule.FRAME)
         if abs(ref) == 0:
             raise MeasureError(f"no reference tone from {start:.4g} s")
         delays.append(delay_of(ref, out, frequency))
@@ -237,8 +250,8 @@ def weight_report(path):
     spans = measurement_spans(codes=len(WEIGHTS))
     delays, gains = [], []
     for start, stop in spans:
-        out = fit(time, output, TONE_HZ, start, stop - start)
-        ref = fit(time, reference, TONE_HZ, start, stop - start)
+        out = fit(time, output, TONE_HZ, start, stop - start, schedule.FRAME)
+        ref = fit(time, reference, TONE_HZ, start, stop - start, schedule.FRAME)
         delays.append(delay_of(ref, out, TONE_HZ))
         gains.append(abs(out) / abs(ref))
     lines = []
@@ -259,18 +272,11 @@ def report(folder, root=None):
         return weight_report(folder / WEIGHT_FILE)
 
     time, (output, reference, hold) = read_columns(folder / WAVE_FILE, 3)
-    gate_time, gates = read_columns(folder / GATE_FILE, 3 * PATHS)
-    threshold = 0.5 * max(np.max(gate) for gate in gates)
-    track   = [intervals(gate_time, gate, threshold) for gate in gates[:PATHS]]
-    bottom  = [intervals(gate_time, gate, threshold) for gate in gates[PATHS:2 * PATHS]]
-    release = [intervals(gate_time, gate, threshold) for gate in gates[2 * PATHS:]]
-
     spans = measurement_spans()
-    bad_frames, overlaps = window_check(track, release, frames(spans), start=RESET_S)
-    bad_bottom, _ = window_check(bottom, release, frames(spans))
+    count, bad, overlaps, bottom, release = windows(folder / GATE_FILE, spans)
     lines = [
-        f"window_frames = {len(frames(spans))}",
-        f"window_bad_frames = {bad_frames + bad_bottom}",
+        f"window_frames = {count}",
+        f"window_bad_frames = {bad}",
         f"window_overlaps = {overlaps}",
     ]
 
@@ -299,7 +305,7 @@ def report(folder, root=None):
             lines.append(f"run_us_per_mosfet_step = {cpu / (mosfets * steps) * 1e6:.3f}")
 
     # no delay figure unless every frame has its windows
-    if bad_frames == 0 and bad_bottom == 0 and overlaps == 0:
+    if bad == 0 and overlaps == 0:
         lines.append(f"error_max_ns = {delay_error(delays) * 1e9:.4f}")
     return lines
 

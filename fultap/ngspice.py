@@ -70,7 +70,7 @@ def _drop_subcircuits(lines, names):
     return kept
 
 
-def assemble(deck, folder, overrides=(), netlist=None, header=None):
+def assemble(deck, folder, overrides=(), netlist=None, header=None, options=""):
     """One runnable deck: title, corner header, signoff's cells, the bench, then overrides."""
     env = environment() if netlist is None or header is None else {}
     header = header or env["SIGNOFF_HEADER"]
@@ -93,6 +93,8 @@ def assemble(deck, folder, overrides=(), netlist=None, header=None):
         text = text.replace(match[0], f'sim_args=["./{link.name}"')
 
     parameters = [f".param {name}={value}" for name, value in overrides]
+    if options:
+        parameters.append(f".option {options}")
     return "\n".join([title, f".include {header}", f".include {netlist}", text, *parameters, ".end", ""])
 
 
@@ -100,12 +102,12 @@ def assemble(deck, folder, overrides=(), netlist=None, header=None):
 # Runs
 # ---------------------------------------------------------------------------
 
-def run(deck, folder, name, overrides=(), minutes=100):
+def run(deck, folder, name, overrides=(), minutes=100, netlist=None, options=""):
     """Run deck in folder as NAME.sp; returns the log text. Raises on any failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / f"{name}.sp"
-    script.write_text(assemble(deck, folder, overrides))
+    script.write_text(assemble(deck, folder, overrides, netlist=netlist, options=options))
     log = folder / f"{name}.log"
     started = time.time()
     try:

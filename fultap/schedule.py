@@ -5,6 +5,9 @@
 from dataclasses import dataclass
 
 PERIOD = 3.125e-9
+
+# one turn of the five-path ring; the tone fits average over it
+FRAME = 5 * PERIOD
 STAGES = "abcde"
 
 # settling before a measurement window, seconds

@@ -2,6 +2,7 @@
 # tapgain.py    Full-scale tap gain from one tone
 # ===========================================================================
 
+from dataclasses import dataclass
 from pathlib import Path
 
 from fultap import ngspice, schedule, tone
@@ -9,20 +10,27 @@ from fultap import ngspice, schedule, tone
 TONE_HZ = 5e6
 
 
+@dataclass
+class Stage:
+    gain: complex
+    offset_v: float
+
+
 def measure(path, windows):
-    """OUT over TX at the tone, one complex gain per window."""
+    """OUT over TX at the tone and the differential output offset, one per window."""
     time, (transmit, out) = tone.read_columns(path, 2)
-    gains = []
+    stages = []
     for start, stop in windows:
-        reference = tone.fit(time, transmit, TONE_HZ, start, stop - start)
+        reference = tone.fit(time, transmit, TONE_HZ, start, stop - start, schedule.FRAME)
         if abs(reference) == 0:
             raise tone.MeasureError(f"{path}: no transmit tone from {start:.4g} s")
-        gains.append(tone.fit(time, out, TONE_HZ, start, stop - start) / reference)
-    return gains
+        response, offset = tone.fit_with_offset(time, out, TONE_HZ, start, stop - start, schedule.FRAME)
+        stages.append(Stage(response / reference, offset))
+    return stages
 
 
 def run(folder, name, trims=(8,), dsel=0):
-    """Tap 0 at +31 through one stage per trim code; one gain per stage."""
+    """Tap 0 at +31 through one stage per trim code; one Stage each."""
     folder = Path(folder)
     plan = schedule.plan(["code"] * (len(trims) - 1))
     settings = schedule.overrides(plan, {"code0": 31, "dsel0": dsel, "trim0": list(trims)})

@@ -55,28 +55,44 @@ def component(time, value, frequency, start, periods=1):
     return 2.0 * np.mean(sampled * np.exp(-2j * math.pi * frequency * grid))
 
 
-def fit(time, value, frequency, start, duration):
+def fit(time, value, frequency, start, duration, average=0.0):
     """Complex amplitude of the tone by a least-squares fit over any window.
 
     Fits A cos + B sin + C to the resampled waveform, so a window shorter than
     a period still gives amplitude and phase. Windows of whole clock frames
     keep the sampled-data images and interleaving spurs out of the fit.
     """
+    return fit_with_offset(time, value, frequency, start, duration, average)[0]
+
+
+def fit_with_offset(time, value, frequency, start, duration, average=0.0):
+    """The tone's complex amplitude and the constant C of the same fit.
+
+    With average > 0 each point is first the mean of the waveform over the
+    average seconds before it. One clock frame nulls the clock images and the
+    path spurs, which a fit over a third of a tone period does not reject;
+    it scales and delays the tone by the same amount in every waveform that
+    gets it, so ratios and delay differences keep their values.
+    """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     stop = start + duration
-    if frequency <= 0 or duration <= 0:
+    if frequency <= 0 or duration <= 0 or average < 0:
         raise MeasureError("frequency and duration must be positive")
-    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+    if time[0] > start - average + 1e-15 or time[-1] < stop - 1e-15:
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
     if np.any(np.diff(time) < 0):
         raise MeasureError("time is not monotonic")
     grid = start + (np.arange(2048) + 0.5) * duration / 2048
-    sampled = np.interp(grid, time, value)
+    if average > 0:
+        area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+        sampled = (np.interp(grid, time, area) - np.interp(grid - average, time, area)) / average
+    else:
+        sampled = np.interp(grid, time, value)
     phase = 2 * math.pi * frequency * grid
     basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid)])
-    (a, b, _), *_ = np.linalg.lstsq(basis, sampled, rcond=None)
-    return complex(a, -b)
+    (a, b, c), *_ = np.linalg.lstsq(basis, sampled, rcond=None)
+    return complex(a, -b), float(c)
 
 
 def delay_of(reference, response, frequency):

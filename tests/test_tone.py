@@ -74,3 +74,27 @@ def test_fit_agrees_with_component_over_a_period():
     full = tone.component(time, reference, FREQUENCY, 50e-9)
     fitted = tone.fit(time, reference, FREQUENCY, 50e-9, 200e-9)
     assert abs(full - fitted) < 1e-5
+
+
+def test_frame_average_rejects_images_and_spurs():
+    time = np.linspace(0, 200e-9, 200001)
+    tone_part = 0.1 * np.sin(2 * np.pi * FREQUENCY * time)
+    images = 0.03 * np.sin(2 * np.pi * 315e6 * time) + 0.001 * np.sin(2 * np.pi * 69e6 * time + 0.3)
+    frame = 15.625e-9
+    plain = tone.fit(time, tone_part + images, FREQUENCY, 100e-9, 31.25e-9)
+    clean = tone.fit(time, tone_part, FREQUENCY, 100e-9, 31.25e-9, average=frame)
+    averaged = tone.fit(time, tone_part + images, FREQUENCY, 100e-9, 31.25e-9, average=frame)
+    assert abs(abs(plain) / 0.1 - 1) > 2e-3
+    assert abs(averaged) / abs(clean) == pytest.approx(1, abs=2e-3)
+
+    # the same average on both leaves their ratio and delay alone
+    delayed = 0.05 * np.sin(2 * np.pi * FREQUENCY * (time - 3e-9))
+    ratio = tone.fit(time, delayed, FREQUENCY, 100e-9, 31.25e-9, average=frame) / clean
+    assert abs(ratio) == pytest.approx(0.5, rel=1e-4)
+    assert tone.delay_of(clean, ratio * clean, FREQUENCY) == pytest.approx(3e-9, abs=2e-12)
+
+
+def test_average_needs_the_waveform_before_the_window():
+    time, reference = sine(0.1, 0.0)
+    with pytest.raises(tone.MeasureError):
+        tone.fit(time, reference, FREQUENCY, time[0] + 5e-9, 31.25e-9, average=15.625e-9)

@@ -4,43 +4,46 @@
 
 import pytest
 
-from fultap import trim
+from fultap import trim, trim_range
+
+# 2 % steps, one of 3 % below the carry
+POINTS = {0: 0.83, 7: 0.97, 8: 1.0, 9: 1.02, 15: 1.14}
 
 
 def test_nominal_part_keeps_code_8():
-    assert trim.pick(1.0)[0] == 8
+    assert trim.pick(1.0, points=POINTS)[0] == 8
 
 
 def test_low_gain_raises_code():
-    # 4 % low needs about two steps of 1.89 %
-    code, predicted = trim.pick(0.96)
+    # 4 % low needs two steps of 2 %
+    code, predicted = trim.pick(0.96, points=POINTS)
     assert code == 10
-    assert abs(predicted - 1.0) < 0.01
+    assert predicted == pytest.approx(0.96 * 1.04)
 
 
-def test_high_gain_lowers_code():
-    code, predicted = trim.pick(1.05)
-    assert code == 5
-    assert abs(predicted - 1.0) < 0.01
+def test_high_gain_lowers_code_across_the_carry():
+    # 3 % high takes the one 3 % step, not one or two 2 % steps
+    code, predicted = trim.pick(1.03, points=POINTS)
+    assert code == 7
+    assert predicted == pytest.approx(1.03 * 0.97)
 
 
-def test_law_steps_and_range():
-    steps = [trim.law(code + 1) - trim.law(code) for code in range(15)]
-    assert max(steps) - min(steps) < 1e-12
-    assert trim.law(15) / trim.law(8) - 1 > 0.10
-    assert 1 - trim.law(0) / trim.law(8) > 0.10
+def test_law_interpolates_between_measured_codes():
+    assert trim.law(3, POINTS) == pytest.approx(0.83 + 3 / 7 * 0.14)
+    assert trim.law(12, POINTS) == pytest.approx(1.08)
+    assert trim.law(8, POINTS) == 1.0
 
 
 def test_out_of_range_clamps():
-    assert trim.pick(0.5)[0] == 15
-    assert trim.pick(2.0)[0] == 0
+    assert trim.pick(0.5, points=POINTS)[0] == 15
+    assert trim.pick(2.0, points=POINTS)[0] == 0
 
 
 def test_bad_readings_fail(tmp_path):
     with pytest.raises(trim.TrimError):
-        trim.pick(float("nan"))
+        trim.pick(float("nan"), points=POINTS)
     with pytest.raises(trim.TrimError):
-        trim.pick(-1.0)
+        trim.pick(-1.0, points=POINTS)
     path = tmp_path / "measured.csv"
     path.write_text("0,0.1,0.1\n0,0.1,0.2\n")
     with pytest.raises(trim.TrimError):
@@ -52,9 +55,67 @@ def test_bad_readings_fail(tmp_path):
         trim.read(tmp_path / "missing.csv")
 
 
+def test_law_file_round_trip(tmp_path):
+    path = tmp_path / "law.txt"
+    path.write_text(trim_range.law_text(POINTS))
+    assert trim.read_law(path) == POINTS
+
+
+@pytest.mark.parametrize("text", [
+    "0 0.83\n8 1.0\n",                          # no code 15
+    "0 0.83\n8 1.0\n15 1.14\n15 1.15\n",        # repeated
+    "0 0.83\n8 1.01\n15 1.14\n",                # code 8 not 1
+    "0 1.05\n8 1.0\n15 1.14\n",                 # falls
+    "0 0.83\n8 one\n15 1.14\n",                 # garbled
+])
+def test_bad_law_fails(tmp_path, text):
+    path = tmp_path / "law.txt"
+    path.write_text(text)
+    with pytest.raises(trim.TrimError):
+        trim.read_law(path)
+    with pytest.raises(trim.TrimError):
+        trim.read_law(tmp_path / "missing.txt")
+
+
 def test_command_line(tmp_path, capsys):
+    law = tmp_path / "law.txt"
+    law.write_text(trim_range.law_text(POINTS))
     path = tmp_path / "measured.csv"
-    path.write_text("0,0.1,0.096\n1,0.1,0.105\n")
-    assert trim.main([str(path)]) == 0
+    path.write_text("0,0.1,0.096\n1,0.1,0.103\n")
+    assert trim.main([str(path), "--law", str(law)]) == 0
     out = capsys.readouterr().out
-    assert "tap 0 trim 10" in out and "tap 1 trim 5" in out
+    assert "tap 0 trim 10" in out and "tap 1 trim 7" in out
+
+
+# ---------------------------------------------------------------------------
+# Trim range figures
+# ---------------------------------------------------------------------------
+
+def figures(gains):
+    return dict(line.split(" = ") for line in trim_range.figures(gains))
+
+
+def test_range_and_equal_carry_steps():
+    gains = {code: 0.9 * (45 + code) / 53 for code in (0, 7, 8, 9, 15)}
+    result = figures(gains)
+    assert float(result["up_pct"]) == pytest.approx(100 * 7 / 53, abs=1e-3)
+    assert float(result["down_pct"]) == pytest.approx(100 * 8 / 53, abs=1e-3)
+    assert float(result["carry_dnl_max"]) == pytest.approx(0, abs=1e-4)
+
+
+def test_carry_steps_keep_their_side():
+    # step into 8 is 1.5 mean steps, step out of it 1.0
+    gains = {0: 1.0, 7: 1.065, 8: 1.08, 9: 1.09, 15: 1.15}
+    result = figures(gains)
+    assert float(result["carry_dnl_below"]) == pytest.approx(0.5, abs=1e-4)
+    assert float(result["carry_dnl_above"]) == pytest.approx(0.0, abs=1e-4)
+    gains = {0: 1.0, 7: 1.07, 8: 1.08, 9: 1.095, 15: 1.15}
+    result = figures(gains)
+    assert float(result["carry_dnl_below"]) == pytest.approx(0.0, abs=1e-4)
+    assert float(result["carry_dnl_above"]) == pytest.approx(0.5, abs=1e-4)
+    assert float(result["carry_dnl_max"]) == pytest.approx(0.5, abs=1e-4)
+
+
+def test_law_mismatch():
+    measured = {**POINTS, 7: 0.975}
+    assert trim_range.law_mismatch_pct(measured, POINTS) == pytest.approx(0.5)

@@ -1,0 +1,35 @@
+# ===========================================================================
+# windows.py    Switch windows at both ends of the clock-to-output bracket
+# ===========================================================================
+
+import sys
+from pathlib import Path
+
+from fultap import delay, ngspice, schedule, tone
+
+# kit flip-flop clock-to-output, fast and slow Liberty (tables/flop_tcq.py)
+BRACKET = {"short": "0.13n", "long": "0.42n"}
+
+# code 0 puts a release right after its own track, code 4 right before the next one
+CODES = [0, 4]
+
+
+def main():
+    folder = Path(ngspice.environment()["SIGNOFF_DIR"])
+    plan = schedule.plan(["delay"], schedule.SHORT_WINDOW)
+    settings = schedule.overrides(plan, {"dsel0": CODES, "code0": 31})
+    for name, tcq in BRACKET.items():
+        run = folder / name
+        ngspice.run("benches/delay.sp", run, "windows", settings + [("tcq", tcq)])
+        count, bad, overlaps, _, _ = delay.windows(run / delay.GATE_FILE, plan.windows)
+        print(f"frames_{name} = {count}")
+        print(f"bad_frames_{name} = {bad}")
+        print(f"overlaps_{name} = {overlaps}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, tone.MeasureError) as error:
+        print(f"windows: {error}", file=sys.stderr)
+        sys.exit(1)

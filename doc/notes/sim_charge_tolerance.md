@@ -1,0 +1,24 @@
+# Full-scale gain moved with the integration settings
+
+One ss_cold trim sample (seed 1, trim 8, one-tap bench, 107.5 ns) read a full-scale gain of 0.99646 with gear,
+reltol 1e-3 and a 50 ps step, the settings of the first sign-off, and 0.9927 with reltol 5e-5 and 25 ps. Tighter
+reltol alone closed the gap only slowly (3e-4: +0.24 % gear, +0.30 % trap). The cause is chgtol: its default of
+10 fC is the floor of the charge error that the step control accepts, while a full-scale sample is 50 fC on 1 pF,
+so the step control ignored the sampling capacitors.
+
+Fix: the benches that include benches/macro_bench.sp run trap, reltol 1e-3 and chgtol 1e-16. The gains of the
+same deck, all fitted with the frame average (tone_fit_images.md), were:
+
+| Method | reltol | chgtol | Largest step | Gain | Against the reference | Time points |
+|---|---|---|---|---|---|---|
+| gear | 1e-3 | 1e-14 (default) | 50 ps | 0.99975 | +0.68 % | 4061 |
+| trap | 1e-3 | 1e-16 | 50 ps | 0.99292 | -0.012 % | 7428 |
+| trap | 5e-4 | 5e-17 | 25 ps | 0.99300 | -0.004 % | 11743 |
+| gear | 1e-3 | 1e-16 | 50 ps | 0.99295 | -0.009 % | 11307 |
+| trap | 1e-3 | 1e-16 | 100 ps | 0.99303 | -0.001 % | 7340 |
+| gear | 1e-4 | 1e-14 | 50 ps | 0.99329 | +0.025 % | 9105 |
+| gear (reference) | 5e-5 | 1e-14 | 25 ps | 0.99304 | | 11797 |
+
+Halving step and tolerances moves the chosen setting by 0.008 % and gear against trap by 0.003 %. The runs were
+hand runs of the trim bench's assembled deck in build/; `make convergence` repeats the comparison at tt, ss_cold
+and ff_hot through the convergence bench. The chosen setting takes about 1.8 times the time points of the old one.
