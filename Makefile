@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl model tables canceller sfdr-long test check clean
+.PHONY: all deps rtl model tables layout layout-plots canceller sfdr-long convergence offset windows trim-law test check clean
 
 all: rtl model
 
@@ -35,6 +35,19 @@ model: build/model/fultap_model.vvp
 
 tables:
 	$(PYTHON) tables/make_tables.py
+	$(PYTHON) tables/flop_tcq.py
+
+build/gds/%.gds: layout/%.py layout/pcells.py
+	mkdir -p build/gds
+	$(PYTHON) $< $@
+
+layout: build/gds/fultap_delay.gds build/gds/fultap_dac.gds
+
+# pictures of the drawn cells for the README, drawn with KLayout's Python
+layout-plots: doc/fultap_delay_layout.png doc/fultap_dac_layout.png
+
+doc/%_layout.png: build/gds/%.gds layout/plot.py
+	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/plot.py $< $@
 
 # ---------------------------------------------------------------------------
 # Runs
@@ -47,10 +60,32 @@ canceller: deps all
 sfdr-long: deps all
 	signoff sim signoff/fultap.toml sfdr --at periods=5
 
+# ---------------------------------------------------------------------------
+# Records
+# ---------------------------------------------------------------------------
+# Longer runs whose results doc/notes keeps; none gates CI.
+
+# full-scale gain against integration settings
+convergence: deps all
+	signoff sim signoff/fultap.toml convergence --corner tt,ss_cold,ff_hot -j 1 --out build/records/convergence
+
+# output offset of 20 mismatch samples, split by block
+offset: deps all
+	signoff sim signoff/fultap.toml offset --corner ss_cold --samples 20 -j 2 --out build/records/offset
+
+# switch windows at both ends of the flip-flop clock-to-output
+windows: deps all
+	signoff sim signoff/fultap.toml windows --corner tt,ss_cold,ff_hot -j 3 --out build/records/windows
+
+# trim law of the production procedure, from the trimrange bench at ss_cold
+trim-law: deps all
+	signoff sim signoff/fultap.toml trimrange --corner ss_cold --out build/records/trim-law
+	cp build/records/trim-law/spec/trimrange/ss_cold/trim_law.txt fultap/trim_law.txt
+
 test: deps all
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -13,8 +13,8 @@ FULTAP tap delay against delay code, one tap at full scale
 * three delay cells load TX and the idle DACs load the summing nodes. Each stage
 * settles 35 ns after its code change and measures over 62.5 ns.
 
-.param tswitch1 = 107.5n  tswitch2 = 205n  tswitch3 = 302.5n  tswitch4 = 400n
-.param tstop    = 497.5n
+.param tswitch1 = 127.5n  tswitch2 = 225n  tswitch3 = 322.5n  tswitch4 = 420n
+.param tstop    = 517.5n
 .param dsel0a=0  dsel0b=1  dsel0c=2  dsel0d=3  dsel0e=4
 .param code0a=31 code0b=31 code0c=31 code0d=31 code0e=31
 

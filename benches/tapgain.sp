@@ -13,7 +13,7 @@ FULTAP full-scale gain of tap 0 from one tone
 * run at trim 8.
 
 .param code0a=31 code0b=31 code0c=31
-.param tstop = 107.5n
+.param tstop = 127.5n
 
 .tran 20p {tstop} 0 {tmax}
 

@@ -4,7 +4,6 @@
 
 import cmath
 import math
-import sys
 from pathlib import Path
 
 from fultap import model, ngspice, schedule, tapchar, tone
@@ -106,8 +105,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, tone.MeasureError, model.ModelError, ValueError) as error:
-        print(f"cancel: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.command_main(main, "cancel", tone.MeasureError, model.ModelError, ValueError)

@@ -3,7 +3,6 @@
 # ===========================================================================
 
 import os
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -48,8 +47,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, tone.MeasureError) as error:
-        print(f"convergence: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.command_main(main, "convergence", tone.MeasureError)

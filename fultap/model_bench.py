@@ -2,7 +2,6 @@
 # model_bench.py    Model bench: cancellation of channels A and B
 # ===========================================================================
 
-import sys
 from pathlib import Path
 
 from fultap import model, ngspice, schedule, tapchar, tone
@@ -27,8 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, tone.MeasureError, model.ModelError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.command_main(main, "model", tone.MeasureError, model.ModelError)

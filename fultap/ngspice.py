@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -122,3 +123,12 @@ def run(deck, folder, name, overrides=(), minutes=100, netlist=None, options="")
         raise SimulationError(f"{name}: ngspice failed ({'; '.join(failures[:3]) or 'exit ' + str(result.returncode)}); see {log}")
     print(f"{name}: ngspice {time.time() - started:.0f} s")
     return text
+
+
+def command_main(main, label, *errors):
+    """A command bench's entry: a failed run or measurement prints one line and exits 1."""
+    try:
+        main()
+    except (SimulationError, *errors) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        sys.exit(1)

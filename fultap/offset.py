@@ -3,7 +3,6 @@
 # ===========================================================================
 
 import re
-import sys
 from pathlib import Path
 
 from fultap import ngspice
@@ -86,8 +85,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ngspice.SimulationError as error:
-        print(f"offset: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.command_main(main, "offset")

@@ -11,7 +11,7 @@ FRAME = 5 * PERIOD
 STAGES = "abcde"
 
 # settling before a measurement window, seconds
-START = 45e-9        # reset release, synchroniser, first ring turn, hold node
+START = 65e-9        # reset release, synchroniser, hold nodes and TIA out of their start
 AFTER_CODE = 20e-9   # a weight or trim change: the hold node refills within a ring turn
 AFTER_DELAY = 35e-9  # a delay-code change: synchroniser, one ring turn, hold node
 

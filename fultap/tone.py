@@ -58,9 +58,11 @@ def component(time, value, frequency, start, periods=1):
 def fit(time, value, frequency, start, duration, average=0.0):
     """Complex amplitude of the tone by a least-squares fit over any window.
 
-    Fits A cos + B sin + C to the resampled waveform, so a window shorter than
-    a period still gives amplitude and phase. Windows of whole clock frames
-    keep the sampled-data images and interleaving spurs out of the fit.
+    Fits the tone, its third harmonic and a constant to the resampled
+    waveform, so a window shorter than a period still gives amplitude and
+    phase. Over a third of a period the three terms of the tone alone are
+    nearly dependent, and a third harmonic 60 dB down moved the amplitude
+    by 0.3 %, so it gets its own pair of terms.
     """
     return fit_with_offset(time, value, frequency, start, duration, average)[0]
 
@@ -90,8 +92,8 @@ def fit_with_offset(time, value, frequency, start, duration, average=0.0):
     else:
         sampled = np.interp(grid, time, value)
     phase = 2 * math.pi * frequency * grid
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid)])
-    (a, b, c), *_ = np.linalg.lstsq(basis, sampled, rcond=None)
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.cos(3 * phase), np.sin(3 * phase), np.ones_like(grid)])
+    (a, b, _, _, c), *_ = np.linalg.lstsq(basis, sampled, rcond=None)
     return complex(a, -b), float(c)
 
 

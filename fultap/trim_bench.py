@@ -2,7 +2,6 @@
 # trim_bench.py    Trim bench: one mismatch sample through production trim
 # ===========================================================================
 
-import sys
 from pathlib import Path
 
 from fultap import ngspice, tapgain, tone, trim
@@ -35,8 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, tone.MeasureError, trim.TrimError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.command_main(main, "trim", tone.MeasureError, trim.TrimError)

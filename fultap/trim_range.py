@@ -2,7 +2,6 @@
 # trim_range.py    Trim range, carry steps and law of tap 0
 # ===========================================================================
 
-import sys
 from pathlib import Path
 
 from fultap import ngspice, tapgain, tone, trim
@@ -65,8 +64,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, tone.MeasureError, trim.TrimError) as error:
-        print(f"trim range: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.command_main(main, "trim range", tone.MeasureError, trim.TrimError)

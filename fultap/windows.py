@@ -2,7 +2,6 @@
 # windows.py    Switch windows at both ends of the clock-to-output bracket
 # ===========================================================================
 
-import sys
 from pathlib import Path
 
 from fultap import delay, ngspice, schedule, tone
@@ -28,8 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, tone.MeasureError) as error:
-        print(f"windows: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.command_main(main, "windows", tone.MeasureError)

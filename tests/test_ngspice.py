@@ -49,3 +49,19 @@ def test_failed_run_raises(tmp_path, monkeypatch):
         monkeypatch.setenv(name, str(tmp_path / value))
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(deck, tmp_path / "run", "bad")
+
+
+def test_command_main_turns_known_failures_into_exit_1(capsys):
+    def failing():
+        raise ngspice.SimulationError("no convergence")
+
+    with pytest.raises(SystemExit) as stop:
+        ngspice.command_main(failing, "bench", ValueError)
+    assert stop.value.code == 1
+    assert "bench: no convergence" in capsys.readouterr().err
+
+    def unexpected():
+        raise KeyError("x")
+
+    with pytest.raises(KeyError):
+        ngspice.command_main(unexpected, "bench", ValueError)

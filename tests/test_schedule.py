@@ -9,10 +9,10 @@ from fultap import schedule
 
 def test_windows_follow_their_settling():
     plan = schedule.plan(["code", "delay"])
-    assert plan.windows[0] == pytest.approx((45e-9, 107.5e-9))
-    assert plan.switches == pytest.approx([107.5e-9, 190e-9])
-    assert plan.windows[2][0] == pytest.approx(225e-9)
-    assert plan.stop == pytest.approx(287.5e-9)
+    assert plan.windows[0] == pytest.approx((65e-9, 127.5e-9))
+    assert plan.switches == pytest.approx([127.5e-9, 210e-9])
+    assert plan.windows[2][0] == pytest.approx(245e-9)
+    assert plan.stop == pytest.approx(307.5e-9)
 
 
 def test_window_is_whole_frames():
@@ -23,7 +23,7 @@ def test_overrides_extend_the_last_stage():
     settings = dict(schedule.overrides(schedule.plan(["code"]), {"code0": [0, 31], "trim1": 9}))
     assert settings["code0a"] == "0" and settings["code0b"] == "31" and settings["code0e"] == "31"
     assert settings["trim1a"] == settings["trim1e"] == "9"
-    assert settings["tswitch1"] == "107.5000n"
+    assert settings["tswitch1"] == "127.5000n"
     assert "tswitch2" not in settings
 
 

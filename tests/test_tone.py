@@ -79,17 +79,17 @@ def test_fit_agrees_with_component_over_a_period():
 def test_frame_average_rejects_images_and_spurs():
     time = np.linspace(0, 200e-9, 200001)
     tone_part = 0.1 * np.sin(2 * np.pi * FREQUENCY * time)
-    images = 0.03 * np.sin(2 * np.pi * 315e6 * time) + 0.001 * np.sin(2 * np.pi * 69e6 * time + 0.3)
+    images = 0.01 * np.sin(2 * np.pi * 315e6 * time) + 0.0003 * np.sin(2 * np.pi * 69e6 * time + 0.3)
     frame = 15.625e-9
-    plain = tone.fit(time, tone_part + images, FREQUENCY, 100e-9, 31.25e-9)
-    clean = tone.fit(time, tone_part, FREQUENCY, 100e-9, 31.25e-9, average=frame)
-    averaged = tone.fit(time, tone_part + images, FREQUENCY, 100e-9, 31.25e-9, average=frame)
+    plain = tone.fit(time, tone_part + images, FREQUENCY, 100e-9, 62.5e-9)
+    clean = tone.fit(time, tone_part, FREQUENCY, 100e-9, 62.5e-9, average=frame)
+    averaged = tone.fit(time, tone_part + images, FREQUENCY, 100e-9, 62.5e-9, average=frame)
     assert abs(abs(plain) / 0.1 - 1) > 2e-3
     assert abs(averaged) / abs(clean) == pytest.approx(1, abs=2e-3)
 
     # the same average on both leaves their ratio and delay alone
     delayed = 0.05 * np.sin(2 * np.pi * FREQUENCY * (time - 3e-9))
-    ratio = tone.fit(time, delayed, FREQUENCY, 100e-9, 31.25e-9, average=frame) / clean
+    ratio = tone.fit(time, delayed, FREQUENCY, 100e-9, 62.5e-9, average=frame) / clean
     assert abs(ratio) == pytest.approx(0.5, rel=1e-4)
     assert tone.delay_of(clean, ratio * clean, FREQUENCY) == pytest.approx(3e-9, abs=2e-12)
 
@@ -98,3 +98,11 @@ def test_average_needs_the_waveform_before_the_window():
     time, reference = sine(0.1, 0.0)
     with pytest.raises(tone.MeasureError):
         tone.fit(time, reference, FREQUENCY, time[0] + 5e-9, 31.25e-9, average=15.625e-9)
+
+
+def test_third_harmonic_kept_out_of_the_tone():
+    time, reference = sine(0.1, 0.0)
+    distorted = reference + 0.001 * np.sin(2 * math.pi * 3 * FREQUENCY * time + 0.4) - 0.02
+    fitted, offset = tone.fit_with_offset(time, distorted, FREQUENCY, 100e-9, 62.5e-9)
+    assert abs(fitted) == pytest.approx(0.1, rel=2e-4)
+    assert offset == pytest.approx(-0.02, abs=1e-5)

@@ -7,18 +7,20 @@ reltol alone closed the gap only slowly (3e-4: +0.24 % gear, +0.30 % trap). The 
 so the step control ignored the sampling capacitors.
 
 Fix: the benches that include benches/macro_bench.sp run trap, reltol 1e-3 and chgtol 1e-16. The gains of the
-same deck, all fitted with the frame average (tone_fit_images.md), were:
+same deck, fitted as every bench now fits them (tone_fit_images.md) but over the 45 to 107.5 ns that these runs
+hold, were:
 
 | Method | reltol | chgtol | Largest step | Gain | Against the reference | Time points |
 |---|---|---|---|---|---|---|
-| gear | 1e-3 | 1e-14 (default) | 50 ps | 0.99975 | +0.68 % | 4061 |
-| trap | 1e-3 | 1e-16 | 50 ps | 0.99292 | -0.012 % | 7428 |
-| trap | 5e-4 | 5e-17 | 25 ps | 0.99300 | -0.004 % | 11743 |
-| gear | 1e-3 | 1e-16 | 50 ps | 0.99295 | -0.009 % | 11307 |
-| trap | 1e-3 | 1e-16 | 100 ps | 0.99303 | -0.001 % | 7340 |
-| gear | 1e-4 | 1e-14 | 50 ps | 0.99329 | +0.025 % | 9105 |
-| gear (reference) | 5e-5 | 1e-14 | 25 ps | 0.99304 | | 11797 |
+| gear | 1e-3 | 1e-14 (default) | 50 ps | 1.01132 | +0.94 % | 4061 |
+| trap | 1e-3 | 1e-16 | 50 ps | 1.00177 | -0.018 % | 7428 |
+| trap | 5e-4 | 5e-17 | 25 ps | 1.00176 | -0.019 % | 11743 |
+| gear | 1e-3 | 1e-16 | 50 ps | 1.00212 | +0.017 % | 11307 |
+| trap | 1e-3 | 1e-16 | 100 ps | 1.00132 | -0.063 % | 7340 |
+| gear | 1e-4 | 1e-14 | 50 ps | 1.00170 | -0.026 % | 9105 |
+| gear (reference) | 5e-5 | 1e-14 | 25 ps | 1.00196 | | 11797 |
 
-Halving step and tolerances moves the chosen setting by 0.008 % and gear against trap by 0.003 %. The runs were
-hand runs of the trim bench's assembled deck in build/; `make convergence` repeats the comparison at tt, ss_cold
-and ff_hot through the convergence bench. The chosen setting takes about 1.8 times the time points of the old one.
+Halving step and tolerances moves the chosen setting by 0.001 %, and gear against trap differs by 0.035 %. The
+runs were hand runs of the trim bench's assembled deck in build/ on the schematic. `make convergence` repeats
+the comparison with the present schedule at tt, ss_cold and ff_hot through the convergence bench. The chosen
+setting takes about 1.8 times the time points of the old one.

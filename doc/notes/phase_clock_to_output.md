@@ -1,0 +1,15 @@
+# Phase bits timed by a simulation artifact
+
+The co-simulated phase generator answered 1 ns after its clock, the default output delay of d_cosim, and its
+clock (CKL) had been taken from the clock buffer's input stage, about 0.7 ns ahead of the gating clock, to make up
+for it. Real flip-flops of the kit switch in 0.13 to 0.42 ns, so in silicon the bits would have changed within a
+gate delay of the edge that closes their windows, the race that the window design has to avoid.
+
+Fix: CKL is a copy of the CKI output stage, so the flip-flops see the edge that the window gates see, and the
+co-simulation delay is the clock-to-output of sg13g2_dfrbp_1 from the kit's Liberty (tables/flop_tcq.py: 0.13 ns
+fast at 1.32 V and -40 C, 0.42 ns slow at 1.08 V and 125 C, for 8 to 20 fF and 20 to 100 ps clock edges). The
+adc_bridge adds 1 ps and the output bridge's 50 ps edge reaches mid-supply 25 ps in, so d_cosim gets tcq - 25 ps.
+The sign-off benches run the short end, where the race is closest, and `make windows` runs codes 0 and 4 at both
+ends at every corner. Hand runs of the one-tap bench at code 0 over 80 ns counted no bad frame and no overlap at
+ss_cold with 0.43 ns and at ff_hot with 0.18 ns; the top-plate window then closed 104 ps (ff_hot) and 250 ps
+(ss_cold) before the release window of the same path opened. Icarus printed no time reversal at either delay.
