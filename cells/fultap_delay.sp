@@ -35,15 +35,12 @@ XC4   TOP  S3   cap_cmim  w=3.28u  l=26.611u
 
 * segment switches
 * W scaled with the segment, Ron Cseg below 15 ps; an open switch leaves
-* only its junction in series with the segment on TOP
+* only its junction in series with the segment on TOP. The two-finger XMS3
+* is drawn with the segment on its outer diffusions and BOT in the middle.
 XMS0  S0   TR0  BOT  VSSA  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XMS1  S1   TR1  BOT  VSSA  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 XMS2  S2   TR2  BOT  VSSA  sg13_lv_nmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-XMS3  S3   TR3  BOT  VSSA  sg13_lv_nmos  w=8u  l=0.13u  ng=2  ad=1.52p  as=2.72p  pd=8.76u  ps=17.36u
-
-* wire loads
-* top plate strap from the track switch to the release switch, 20 um
-Cw_top  TOP  VSSA  2f
+XMS3  S3   TR3  BOT  VSSA  sg13_lv_nmos  w=8u  l=0.13u  ng=2  ad=2.72p  as=1.52p  pd=17.36u  ps=8.76u
 
 .ends fultap_delay_side
 
@@ -68,11 +65,11 @@ XA2   ARR  A2   cap_cmim  w=3.28u  l=13.279u
 XA3   ARR  A3   cap_cmim  w=3.28u  l=26.611u
 
 * segment switches
-* as in the paths
+* as in the paths, XMA3 with the segment on its outer diffusions
 XMA0  A0   TRB0  VCM  VSSA  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XMA1  A1   TRB1  VCM  VSSA  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 XMA2  A2   TRB2  VCM  VSSA  sg13_lv_nmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-XMA3  A3   TRB3  VCM  VSSA  sg13_lv_nmos  w=8u  l=0.13u  ng=2  ad=1.52p  as=2.72p  pd=8.76u  ps=17.36u
+XMA3  A3   TRB3  VCM  VSSA  sg13_lv_nmos  w=8u  l=0.13u  ng=2  ad=2.72p  as=1.52p  pd=17.36u  ps=8.76u
 
 .ends fultap_delay_array
 
@@ -98,13 +95,5 @@ XN2  VSSA TXN HOLDN VCM T2 B2 R2 TR0 TR1 TR2 TR3  fultap_delay_side
 XN3  VSSA TXN HOLDN VCM T3 B3 R3 TR0 TR1 TR2 TR3  fultap_delay_side
 XN4  VSSA TXN HOLDN VCM T4 B4 R4 TR0 TR1 TR2 TR3  fultap_delay_side
 XNA  VSSA HOLDN VCM RST CON TRB0 TRB1 TRB2 TRB3  fultap_delay_array
-
-* wire loads
-* 0.2 fF/um, TX and hold buses along five paths of 30 um, VCM spine
-Cw_txp    TXP    VSSA  30f
-Cw_txn    TXN    VSSA  30f
-Cw_holdp  HOLDP  VSSA  30f
-Cw_holdn  HOLDN  VSSA  30f
-Cw_vcm    VCM    VSSA  40f
 
 .ends fultap_delay
