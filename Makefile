@@ -77,10 +77,12 @@ offset: deps all
 windows: deps all
 	signoff sim signoff/fultap.toml windows --corner tt,ss_cold,ff_hot -j 3 --out build/records/windows
 
-# trim law of the production procedure, from the trimrange bench at ss_cold
-trim-law: deps all
-	signoff sim signoff/fultap.toml trimrange --corner ss_cold --out build/records/trim-law
-	cp build/records/trim-law/spec/trimrange/ss_cold/trim_law.txt fultap/trim_law.txt
+# trim law of the production procedure, from the trim benches at ss_cold
+trim-law: deps all layout
+	signoff sim signoff/fultap.toml trimrange trimcarry --corner ss_cold -j 2 --out build/records/trim-law
+	$(PYTHON) -m fultap.trim_range join fultap/trim_law.txt \
+	    build/records/trim-law/spec/trimrange/ss_cold/trim_law.txt \
+	    build/records/trim-law/spec/trimcarry/ss_cold/trim_law.txt
 
 test: deps all
 	$(PYTHON) -m pytest -q tests

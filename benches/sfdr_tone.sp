@@ -10,12 +10,12 @@
 * ===========================================================================
 * Tap 0 at +31 and delay code 2; the other three delay cells load the
 * transmit pins and the idle DACs the summing nodes. One whole tone period
-* after 45 ns of settling puts every harmonic of 5 MHz on a bin; make
+* after 65 ns of settling puts every harmonic of 5 MHz on a bin; make
 * sfdr-long records five.
 
 .param code0a   = 31
 .param dsel0a   = 2
-.param tsettle  = 45n
+.param tsettle  = 65n
 .param periods  = 1
 
 .csparam tstop  = {tsettle + periods/ftone}

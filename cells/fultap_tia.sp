@@ -61,9 +61,11 @@ XRZ2   ZN    OUTN  VSSA rppd w=2u l=2.06u b=0
 * Feedback network
 * ---------------------------------------------------------------------------
 
-* Rf 2 kohm, Cf 1.1 pF: 72 MHz closed-loop pole
-XRF1   SUMP  OUTN  VSSA rppd w=2u l=15.3u b=0
-XRF2   SUMN  OUTP  VSSA rppd w=2u l=15.3u b=0
+* Rf 2.08 kohm, Cf 1.1 pF: 70 MHz closed-loop pole. Rf is 3.5 % above 2 kohm
+* to put the full-scale tap gain at 1.0 at trim 8, slow and cold, where the
+* extracted tap's wiring had taken it to 0.966.
+XRF1   SUMP  OUTN  VSSA rppd w=2u l=15.85u b=0
+XRF2   SUMN  OUTP  VSSA rppd w=2u l=15.85u b=0
 XCF1   SUMP  OUTN  cap_cmim w=27u l=27u
 XCF2   SUMN  OUTP  cap_cmim w=27u l=27u
 

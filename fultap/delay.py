@@ -127,6 +127,11 @@ def code_figures(time, output, reference, spans=None, frequency=TONE_HZ):
     return delays, gains
 
 
+def droop_db(gains):
+    """Gain lost from code 0 to the last code, as held charge leaks over the longer holds."""
+    return 20 * math.log10(gains[0] / gains[-1])
+
+
 def delay_error(delays, period=PERIOD_S):
     """Worst |delay(code) - delay(0) - code x period| over codes 1 and up."""
     return max(abs(delays[code] - delays[0] - code * period) for code in range(1, len(delays)))
@@ -285,6 +290,8 @@ def report(folder, root=None):
         lines.append(f"delay{code}_ns = {delay * 1e9:.4f}")
         lines.append(f"gain{code}_db = {20 * math.log10(gain):.4f}")
     lines.append(f"delay0_ns = {delays[0] * 1e9:.4f}")
+
+    lines.append(f"droop_db = {droop_db(gains):.4f}")
     for code in range(1, CODES):
         lines.append(f"step{code}_error_ns = {(delays[code] - delays[0] - code * PERIOD_S) * 1e9:.4f}")
 

@@ -12,14 +12,16 @@ STAGES = "abcde"
 
 # settling before a measurement window, seconds
 START = 65e-9        # reset release, synchroniser, hold nodes and TIA out of their start
-AFTER_CODE = 20e-9   # a weight or trim change: the hold node refills within a ring turn
+AFTER_CODE = 20e-9   # a weight change: the summing-node currents move within the TIA's settling
+AFTER_TRIM = 40e-9   # a trim change: segments switched under held samples upset OUT by 50 mV for 30 ns
 AFTER_DELAY = 35e-9  # a delay-code change: synchroniser, one ring turn, hold node
 
 # 20 clock periods, four interleaving frames, so images and path spurs drop out of the fit
 WINDOW = 20 * PERIOD
 
-# two frames, where a coarser figure serves (the model's own cancellation)
-SHORT_WINDOW = 10 * PERIOD
+# three frames, where a coarser figure serves (the model's own cancellation);
+# the fit keeps two frames of it once the frame average is taken
+SHORT_WINDOW = 15 * PERIOD
 
 
 @dataclass
@@ -32,14 +34,14 @@ class Schedule:
 def plan(changes, window=WINDOW):
     """Measurement windows for a run whose settings change len(changes) times.
 
-    changes lists the kind of each change, "code" or "delay"; the first window
+    changes lists the kind of each change, "code", "trim" or "delay"; the first window
     follows the start-up.
     """
     start = START
     switches, windows = [], [(start, start + window)]
     for kind in changes:
         switch = windows[-1][1]
-        start = switch + {"code": AFTER_CODE, "delay": AFTER_DELAY}[kind]
+        start = switch + {"code": AFTER_CODE, "trim": AFTER_TRIM, "delay": AFTER_DELAY}[kind]
         switches.append(switch)
         windows.append((start, start + window))
     if len(switches) >= len(STAGES):

@@ -21,18 +21,18 @@ def measure(path, windows):
     time, (transmit, out) = tone.read_columns(path, 2)
     stages = []
     for start, stop in windows:
-        reference = tone.fit(time, transmit, TONE_HZ, start, stop - start, schedule.FRAME)
+        reference = tone.fit(time, transmit, TONE_HZ, start, stop - start, schedule.FRAME, third=True)
         if abs(reference) == 0:
             raise tone.MeasureError(f"{path}: no transmit tone from {start:.4g} s")
-        response, offset = tone.fit_with_offset(time, out, TONE_HZ, start, stop - start, schedule.FRAME)
+        response, offset = tone.fit_with_offset(time, out, TONE_HZ, start, stop - start, schedule.FRAME, third=True)
         stages.append(Stage(response / reference, offset))
     return stages
 
 
-def run(folder, name, trims=(8,), dsel=0):
+def run(folder, name, trims=(8,), dsel=0, window=schedule.WINDOW):
     """Tap 0 at +31 through one stage per trim code; one Stage each."""
     folder = Path(folder)
-    plan = schedule.plan(["code"] * (len(trims) - 1))
+    plan = schedule.plan(["trim"] * (len(trims) - 1), window)
     settings = schedule.overrides(plan, {"code0": 31, "dsel0": dsel, "trim0": list(trims)})
     ngspice.run("benches/tapgain.sp", folder, name, settings)
     target = folder / f"{name}.txt"

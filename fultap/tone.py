@@ -55,45 +55,49 @@ def component(time, value, frequency, start, periods=1):
     return 2.0 * np.mean(sampled * np.exp(-2j * math.pi * frequency * grid))
 
 
-def fit(time, value, frequency, start, duration, average=0.0):
+def fit(time, value, frequency, start, duration, average=0.0, third=False):
     """Complex amplitude of the tone by a least-squares fit over any window.
 
-    Fits the tone, its third harmonic and a constant to the resampled
-    waveform, so a window shorter than a period still gives amplitude and
-    phase. Over a third of a period the three terms of the tone alone are
-    nearly dependent, and a third harmonic 60 dB down moved the amplitude
-    by 0.3 %, so it gets its own pair of terms.
+    Fits A cos + B sin + C to the resampled waveform, so a window shorter than
+    a period still gives amplitude and phase. Windows of whole clock frames
+    keep the sampled-data images and interleaving spurs out of the fit.
     """
-    return fit_with_offset(time, value, frequency, start, duration, average)[0]
+    return fit_with_offset(time, value, frequency, start, duration, average, third)[0]
 
 
-def fit_with_offset(time, value, frequency, start, duration, average=0.0):
+def fit_with_offset(time, value, frequency, start, duration, average=0.0, third=False):
     """The tone's complex amplitude and the constant C of the same fit.
 
-    With average > 0 each point is first the mean of the waveform over the
-    average seconds before it. One clock frame nulls the clock images and the
-    path spurs, which a fit over a third of a tone period does not reject;
-    it scales and delays the tone by the same amount in every waveform that
-    gets it, so ratios and delay differences keep their values.
+    With average > 0 each point is the mean of the waveform over the average
+    seconds centred on it, taken only from inside the window. One clock frame
+    nulls the clock images and the path spurs; it scales the tone equally in
+    every waveform that gets it, so ratios and delay differences keep their
+    values. With third, the tone's third harmonic gets its own terms: over a
+    third of a period a harmonic 60 dB down moves the amplitude by 0.3 % when
+    left out, but the extra terms also magnify what is left of a settling
+    transient, so only steady waveforms take them.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     stop = start + duration
-    if frequency <= 0 or duration <= 0 or average < 0:
-        raise MeasureError("frequency and duration must be positive")
-    if time[0] > start - average + 1e-15 or time[-1] < stop - 1e-15:
+    if frequency <= 0 or duration <= 2 * average or average < 0:
+        raise MeasureError("frequency and duration must be positive, and the window longer than two averages")
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
     if np.any(np.diff(time) < 0):
         raise MeasureError("time is not monotonic")
-    grid = start + (np.arange(2048) + 0.5) * duration / 2048
+    low, high = start + average / 2, stop - average / 2
+    grid = low + (np.arange(2048) + 0.5) * (high - low) / 2048
     if average > 0:
         area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
-        sampled = (np.interp(grid, time, area) - np.interp(grid - average, time, area)) / average
+        sampled = (np.interp(grid + average / 2, time, area) - np.interp(grid - average / 2, time, area)) / average
     else:
         sampled = np.interp(grid, time, value)
     phase = 2 * math.pi * frequency * grid
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.cos(3 * phase), np.sin(3 * phase), np.ones_like(grid)])
-    (a, b, _, _, c), *_ = np.linalg.lstsq(basis, sampled, rcond=None)
+    columns = [np.cos(phase), np.sin(phase), np.ones_like(grid)]
+    if third:
+        columns += [np.cos(3 * phase), np.sin(3 * phase)]
+    (a, b, c, *_), *_ = np.linalg.lstsq(np.column_stack(columns), sampled, rcond=None)
     return complex(a, -b), float(c)
 
 

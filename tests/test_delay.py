@@ -199,3 +199,8 @@ def test_weight_report_gives_each_weight_its_delay(tmp_path):
     assert float(figures["weight31_delay_ns"]) == pytest.approx(8.6, abs=1e-3)
     assert float(figures["weight8_delay_ns"]) == pytest.approx(8.64, abs=1e-3)
     assert float(figures["weight_delay_shift_ns"]) == pytest.approx(0.04, abs=1e-3)
+
+
+def test_droop_is_positive_when_the_last_code_loses_gain():
+    assert delay.droop_db([1.0, 0.99, 0.98, 0.985, 0.98]) == pytest.approx(-20 * math.log10(0.98))
+    assert delay.droop_db([0.98, 1.0]) == pytest.approx(20 * math.log10(0.98))

@@ -43,3 +43,11 @@ def test_delay_deck_matches_the_measurement_windows():
     plan = schedule.plan(["delay"] * 4)
     assert [values[f"tswitch{n}"] for n in range(1, 5)] == pytest.approx(plan.switches)
     assert values["tstop"] == pytest.approx(plan.stop)
+
+
+def test_trim_change_waits_longer_than_a_weight_change():
+    trim = schedule.plan(["trim"]).windows[1][0] - schedule.plan([]).windows[0][1]
+    code = schedule.plan(["code"]).windows[1][0] - schedule.plan([]).windows[0][1]
+    assert trim == pytest.approx(schedule.AFTER_TRIM)
+    assert code == pytest.approx(schedule.AFTER_CODE)
+    assert trim > code

@@ -94,15 +94,15 @@ def test_frame_average_rejects_images_and_spurs():
     assert tone.delay_of(clean, ratio * clean, FREQUENCY) == pytest.approx(3e-9, abs=2e-12)
 
 
-def test_average_needs_the_waveform_before_the_window():
+def test_average_takes_nothing_from_outside_the_window():
+    time, reference = sine(0.1, 0.0)
+    upset = reference + np.where((time > 90e-9) & (time < 99e-9), 0.5, 0.0)
+    frame = 15.625e-9
+    clean = tone.fit(time, reference, FREQUENCY, 100e-9, 62.5e-9, average=frame)
+    assert tone.fit(time, upset, FREQUENCY, 100e-9, 62.5e-9, average=frame) == pytest.approx(clean, abs=1e-9)
+
+
+def test_window_must_hold_two_averages():
     time, reference = sine(0.1, 0.0)
     with pytest.raises(tone.MeasureError):
-        tone.fit(time, reference, FREQUENCY, time[0] + 5e-9, 31.25e-9, average=15.625e-9)
-
-
-def test_third_harmonic_kept_out_of_the_tone():
-    time, reference = sine(0.1, 0.0)
-    distorted = reference + 0.001 * np.sin(2 * math.pi * 3 * FREQUENCY * time + 0.4) - 0.02
-    fitted, offset = tone.fit_with_offset(time, distorted, FREQUENCY, 100e-9, 62.5e-9)
-    assert abs(fitted) == pytest.approx(0.1, rel=2e-4)
-    assert offset == pytest.approx(-0.02, abs=1e-5)
+        tone.fit(time, reference, FREQUENCY, 100e-9, 31.25e-9, average=15.625e-9)

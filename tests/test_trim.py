@@ -91,31 +91,44 @@ def test_command_line(tmp_path, capsys):
 # Trim range figures
 # ---------------------------------------------------------------------------
 
-def figures(gains):
-    return dict(line.split(" = ") for line in trim_range.figures(gains))
+def figures(lines):
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
 
 
-def test_range_and_equal_carry_steps():
-    gains = {code: 0.9 * (45 + code) / 53 for code in (0, 7, 8, 9, 15)}
-    result = figures(gains)
-    assert float(result["up_pct"]) == pytest.approx(100 * 7 / 53, abs=1e-3)
-    assert float(result["down_pct"]) == pytest.approx(100 * 8 / 53, abs=1e-3)
-    assert float(result["carry_dnl_max"]) == pytest.approx(0, abs=1e-4)
+def test_range_figures():
+    gains = {code: 0.9 * (45 + code) / 53 for code in (0, 8, 15)}
+    result = figures(trim_range.range_figures(gains))
+    assert result["up_pct"] == pytest.approx(100 * 7 / 53, abs=1e-3)
+    assert result["down_pct"] == pytest.approx(100 * 8 / 53, abs=1e-3)
+    assert result["mean_step_pct"] == pytest.approx(100 / 53, abs=1e-3)
 
 
 def test_carry_steps_keep_their_side():
-    # step into 8 is 1.5 mean steps, step out of it 1.0
-    gains = {0: 1.0, 7: 1.065, 8: 1.08, 9: 1.09, 15: 1.15}
-    result = figures(gains)
-    assert float(result["carry_dnl_below"]) == pytest.approx(0.5, abs=1e-4)
-    assert float(result["carry_dnl_above"]) == pytest.approx(0.0, abs=1e-4)
-    gains = {0: 1.0, 7: 1.07, 8: 1.08, 9: 1.095, 15: 1.15}
-    result = figures(gains)
-    assert float(result["carry_dnl_below"]) == pytest.approx(0.0, abs=1e-4)
-    assert float(result["carry_dnl_above"]) == pytest.approx(0.5, abs=1e-4)
-    assert float(result["carry_dnl_max"]) == pytest.approx(0.5, abs=1e-4)
+    # law mean step 2 %; the step into 8 is 1.5 mean steps, the step out of it 1.0
+    points = {0: 0.84, 8: 1.0, 15: 1.14}
+    result = figures(trim_range.carry_figures({7: 0.97, 8: 1.0, 9: 1.02}, points))
+    assert result["carry_dnl_below"] == pytest.approx(0.5, abs=1e-4)
+    assert result["carry_dnl_above"] == pytest.approx(0.0, abs=1e-4)
+    result = figures(trim_range.carry_figures({7: 0.98, 8: 1.0, 9: 1.03}, points))
+    assert result["carry_dnl_below"] == pytest.approx(0.0, abs=1e-4)
+    assert result["carry_dnl_above"] == pytest.approx(0.5, abs=1e-4)
+    assert result["carry_dnl_max"] == pytest.approx(0.5, abs=1e-4)
 
 
 def test_law_mismatch():
     measured = {**POINTS, 7: 0.975}
     assert trim_range.law_mismatch_pct(measured, POINTS) == pytest.approx(0.5)
+
+
+def test_joined_law(tmp_path):
+    (tmp_path / "range.txt").write_text("8 1.0\n15 1.14\n0 0.83\n")
+    (tmp_path / "carry.txt").write_text("8 1.0\n7 0.97\n9 1.02\n")
+    out = tmp_path / "law.txt"
+    assert trim_range.command(["join", str(out), str(tmp_path / "range.txt"), str(tmp_path / "carry.txt")]) == 0
+    assert trim.read_law(out) == POINTS
+    assert out.read_text().startswith("# Trim law")
+
+    # a half law and a garbled one fail
+    assert trim_range.command(["join", str(out), str(tmp_path / "carry.txt")]) == 1
+    (tmp_path / "bad.txt").write_text("8 one\n")
+    assert trim_range.command(["join", str(out), str(tmp_path / "range.txt"), str(tmp_path / "bad.txt")]) == 1

@@ -13,3 +13,8 @@ The sign-off benches run the short end, where the race is closest, and `make win
 ends at every corner. Hand runs of the one-tap bench at code 0 over 80 ns counted no bad frame and no overlap at
 ss_cold with 0.43 ns and at ff_hot with 0.18 ns; the top-plate window then closed 104 ps (ff_hot) and 250 ps
 (ss_cold) before the release window of the same path opened. Icarus printed no time reversal at either delay.
+
+`make windows` (build/records/windows) then ran codes 0 and 4 of the one-tap bench with the extracted tap at both
+ends of the bracket at tt, ss_cold and ff_hot: every one of the six runs counted its frames with one track and one
+release window per path, no bad frame and no overlap. Each run holds four whole frames in its two windows, so the
+record is short; the delay bench counts fifteen at the short end at every corner in the sign-off.
