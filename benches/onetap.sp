@@ -51,13 +51,13 @@ XN2  VSSA TXN HOLDN VCM T2 B2 R  fultap_onetap_load_side
 XN3  VSSA TXN HOLDN VCM T3 B3 R  fultap_onetap_load_side
 XN4  VSSA TXN HOLDN VCM T4 B4 R  fultap_onetap_load_side
 
-* reset arrays at trim 8, 7 Cu each, three times
+* reset arrays at trim 8, segments 0 to 2 each, three times
 XMCP  ARRP  CON  HOLDP  VSSA  sg13_lv_nmos  w=23.4u  l=0.13u  ng=6  ad=4.446p  as=7.956p  pd=25.68u  ps=50.88u
 XMZP  ARRP  RST  VCM    VSSA  sg13_lv_nmos  w=11.7u  l=0.13u  ng=3  ad=3.978p  as=3.978p  pd=25.44u  ps=25.44u
-XCAP  ARRP  VCM  cap_cmim  w=3.28u  l=69.52u
+XCAP  ARRP  VCM  cap_cmim  w=3.28u  l=71.16u
 XMCN  ARRN  CON  HOLDN  VSSA  sg13_lv_nmos  w=23.4u  l=0.13u  ng=6  ad=4.446p  as=7.956p  pd=25.68u  ps=50.88u
 XMZN  ARRN  RST  VCM    VSSA  sg13_lv_nmos  w=11.7u  l=0.13u  ng=3  ad=3.978p  as=3.978p  pd=25.44u  ps=25.44u
-XCAN  ARRN  VCM  cap_cmim  w=3.28u  l=69.52u
+XCAN  ARRN  VCM  cap_cmim  w=3.28u  l=71.16u
 
 * TX and hold bus wires of three cells
 Cw_txp    TXP    VSSA  90f

@@ -5,7 +5,8 @@
 * ===========================================================================
 * One side of one path
 * ===========================================================================
-* Cu = Cs0/45 = 16.67 fF, Cs0 = 750 fF, K = Cs0 + 15 Cu = 1 pF.
+* Cu = Cs0/45 = 16.67 fF, Cs0 = 750 fF, K = Cs0 + 15 Cu = 1 pF as drawn
+* before the segments' floating-node allowance (1.003 pF with it).
 * Junctions as the kit draws the fingers (0.34 um end, 0.38 um shared
 * diffusion), the smaller drain on the node that sets the gain.
 
@@ -27,11 +28,14 @@ XMRB  BOT  R  VCM   VSSA  sg13_lv_nmos  w=15.6u  l=0.13u  ng=4  ad=2.964p  as=4.
 XC0   TOP  BOT  cap_cmim  w=22.31u  l=22.31u
 
 * trim segments, bottom plate switched
-* 3.28 um wide, lengths give Cu, 2 Cu, 4 Cu and 8 Cu with the edge term
-XC1   TOP  S0   cap_cmim  w=3.28u  l=3.28u
-XC2   TOP  S1   cap_cmim  w=3.28u  l=6.613u
-XC3   TOP  S2   cap_cmim  w=3.28u  l=13.279u
-XC4   TOP  S3   cap_cmim  w=3.28u  l=26.611u
+* 3.28 um wide. An open segment still samples through the 7 to 10 fF on its
+* floating bottom node, nearly the same for every segment, so the three
+* smaller ones are drawn longer than 1:2:4 of XC4 to keep the switched
+* weights binary on the extracted layout.
+XC1   TOP  S0   cap_cmim  w=3.28u  l=3.585u
+XC2   TOP  S1   cap_cmim  w=3.28u  l=6.765u
+XC3   TOP  S2   cap_cmim  w=3.28u  l=13.37u
+XC4   TOP  S3   cap_cmim  w=3.28u  l=26.61u
 
 * segment switches
 * W scaled with the segment, Ron Cseg below 15 ps; an open switch leaves
@@ -59,10 +63,10 @@ XMZ   ARR  RST  VCM   VSSA  sg13_lv_nmos  w=3.9u  l=0.13u  ng=1  ad=1.326p  as=1
 
 * complement segments
 * same drawn sizes as the path segments, so the sum stays K
-XA0   ARR  A0   cap_cmim  w=3.28u  l=3.28u
-XA1   ARR  A1   cap_cmim  w=3.28u  l=6.613u
-XA2   ARR  A2   cap_cmim  w=3.28u  l=13.279u
-XA3   ARR  A3   cap_cmim  w=3.28u  l=26.611u
+XA0   ARR  A0   cap_cmim  w=3.28u  l=3.585u
+XA1   ARR  A1   cap_cmim  w=3.28u  l=6.765u
+XA2   ARR  A2   cap_cmim  w=3.28u  l=13.37u
+XA3   ARR  A3   cap_cmim  w=3.28u  l=26.61u
 
 * segment switches
 * as in the paths, XMA3 with the segment on its outer diffusions

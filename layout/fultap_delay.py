@@ -59,10 +59,11 @@ def ptap(length):
     return {"pcell": "ptap1", "params": {"w": "0.78u", "l": f"{length}u"}}
 
 
-# The segment lengths are drawn on the 5 nm grid, within 0.03 % of the
-# schematic's 6.613, 13.279 and 26.611 um.
+# An open segment still samples through the parasitics of its floating bottom
+# plate, which are about the same for every segment, so the three smaller
+# segments are drawn longer than 1:2:4 of the largest.
 SEGMENT_WIDTH   = 3.28
-SEGMENT_LENGTHS = [3.28, 6.615, 13.28, 26.61]
+SEGMENT_LENGTHS = [3.585, 6.765, 13.37, 26.61]
 SAMPLING_SIDE   = 22.31
 DUMMY           = 3.28
 
