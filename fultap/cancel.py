@@ -11,8 +11,9 @@ from fultap import model, ngspice, schedule, tapchar, tone
 TONE_HZ = 5e6
 FULL_SCALE = 31
 
-# canceller off in the first window, on in the second
-PLAN = schedule.plan(["code"])
+# canceller off in the first window, on in the second; three-frame windows
+# keep the whole-macro run, the longest of the sign-off, to 180 ns
+PLAN = schedule.plan(["code"], schedule.SHORT_WINDOW)
 
 
 # ---------------------------------------------------------------------------
@@ -81,7 +82,7 @@ def main():
     env = ngspice.environment()
     folder = Path(env["SIGNOFF_DIR"])
 
-    taps = tapchar.characterise(folder)
+    taps = tapchar.characterise(folder, schedule.SHORT_WINDOW)
     for code, (gain, delay_ns) in enumerate(taps):
         print(f"tap_gain_code{code} = {gain:.5f}")
         print(f"tap_latency_code{code}_ns = {delay_ns:.4f}")

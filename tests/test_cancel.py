@@ -29,7 +29,7 @@ def test_picked_codes_switch_on_after_stage_a():
     settings = dict(cancel.code_settings(pick))
     assert settings["dsel3a"] == "4" and settings["dsel3e"] == "4"
     assert settings["code1a"] == "0" and settings["code1b"] == "-26"
-    assert settings["tswitch1"] == "127.5000n"
+    assert settings["tswitch1"] == "111.8750n"
 
 
 def test_cancellation_from_two_windows(tmp_path):
