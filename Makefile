@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl model tables layout layout-plots canceller sfdr-long convergence offset windows trim-law test check clean
+.PHONY: all deps rtl model tables layout layout-plots canceller sfdr-long convergence offset windows trim-law crossed test check clean
 
 all: rtl model
 
@@ -76,6 +76,10 @@ offset: deps all
 # switch windows at both ends of the flip-flop clock-to-output
 windows: deps all
 	signoff sim signoff/fultap.toml windows --corner tt,ss_cold,ff_hot -j 3 --out build/records/windows
+
+# each block's shortest bench at the crossed corners, into doc/crossed_corners.rst
+crossed: deps all layout
+	$(PYTHON) corners/crossed.py
 
 # trim law of the production procedure, from the trim benches at ss_cold
 trim-law: deps all layout

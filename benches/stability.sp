@@ -3,37 +3,38 @@ FULTAP TIA loop phase margins
 * stability.sp    TIA differential and common-mode loop phase margins
 * ---------------------------------------------------------------------------
 
+.include cells/fultap_bias.sp
 .include cells/fultap_tia.sp
 .include cells/fultap_dac.sp
+
+* The extracted DACs bring some 10000 capacitors, which KLU solves about 30
+* times faster than the default sparse solver.
+.option klu
 
 * ---------------------------------------------------------------------------
 * Supplies and references
 * ---------------------------------------------------------------------------
 
 vdda   vdda  0     {vdd}
-* VOCM as the bias divider sets it, 9.9 kohm source
-vocmsrc vref 0     {vdd*0.25/1.2}
-rvocm  vref  vocm  9.9k
-ibias  ibias 0     10u
+vddd   vddd  0     {vddd}
 
-xtia   vdda  0     sump sumn outp outn vocm ibias fultap_tia
+* The bias block sets IBT, VOCM, VCM and the DAC references. Its core also
+* has a zero-current state, which only its own start-up circuit rules out at
+* the operating point, so the TIA reference current is checked before any
+* figure.
+xbias  vdda  0     ib0 ib1 ib2 ib3 ibt vcm vocm fultap_bias
+
+xtia   vdda  0     sump sumn outp outn vocm ibt fultap_tia
 
 * ---------------------------------------------------------------------------
 * Bench loads
 * ---------------------------------------------------------------------------
 
-* four tap DACs at code 0, each with its own 10 uA reference; hold nodes at VCM
-vddd   vddd  0     {vddd}
-vcmsrc vcmr  0     {vdd*0.15/1.2}
-rvcm   vcmr  vcm   3.3k
-idac0  ibd0  0     10u
-idac1  ibd1  0     10u
-idac2  ibd2  0     10u
-idac3  ibd3  0     10u
-xdac0  vdda 0 vddd 0 vcm vcm sump sumn vcm ibd0 0 0 0 0 0 0 fultap_dac
-xdac1  vdda 0 vddd 0 vcm vcm sump sumn vcm ibd1 0 0 0 0 0 0 fultap_dac
-xdac2  vdda 0 vddd 0 vcm vcm sump sumn vcm ibd2 0 0 0 0 0 0 fultap_dac
-xdac3  vdda 0 vddd 0 vcm vcm sump sumn vcm ibd3 0 0 0 0 0 0 fultap_dac
+* four tap DACs at code 0, hold nodes at VCM
+xdac0  vdda 0 vddd 0 vcm vcm sump sumn vcm ib0 0 0 0 0 0 0 fultap_dac
+xdac1  vdda 0 vddd 0 vcm vcm sump sumn vcm ib1 0 0 0 0 0 0 fultap_dac
+xdac2  vdda 0 vddd 0 vcm vcm sump sumn vcm ib2 0 0 0 0 0 0 fultap_dac
+xdac3  vdda 0 vddd 0 vcm vcm sump sumn vcm ib3 0 0 0 0 0 0 fultap_dac
 
 * output load, worst case of the port range
 cloadp outp  0     2p
@@ -78,6 +79,7 @@ set num_threads=1
 * ---------------------------------------------------------------------------
 
 op
+let ibias_op = @n.xbias.xmbt.nsg13_lv_nmos[ids]
 let sum_cm = (v(sump) + v(sumn)) / 2
 let out_cm = (v(outp) + v(outn)) / 2
 let vocm_dc = v(vocm)
@@ -86,7 +88,21 @@ let gm_in2 = @n.xtia.xm2.nsg13_lv_pmos[gm]
 let tail_vsd = v(vdda) - v(xtia.tail)
 let cmfb_tail_vsd = v(vdda) - v(xtia.ctail)
 let icm_tail_vsd = v(vdda) - v(xtia.stail)
-if abs(sum_cm - vocm_dc) > 0.05 | abs(out_cm - vocm_dc) > 0.08 | gm_in1 < 1e-4 | gm_in2 < 1e-4
+* A check counts only when its condition evaluates, so a missing vector stops
+* the run as a failed check would.
+let reached = 0
+if ibias_op ge 1u
+  let reached = reached + 1
+else
+  echo "bias core in its zero-current state"
+end
+if abs(sum_cm - vocm_dc) le 0.05 & abs(out_cm - vocm_dc) le 0.08
+  let reached = reached + 1
+end
+if gm_in1 ge 1e-4 & gm_in2 ge 1e-4
+  let reached = reached + 1
+end
+if reached ne 3
   echo "operating point not reached: no figures"
   quit 1
 end
@@ -168,6 +184,10 @@ echo "cmfb_tail_vsd_v = $&cmfb_margin"
 echo "icm_tail_vsd_v = $&icm_margin"
 echo "sink_vds_v = $&sink_margin"
 echo "out_cm_v = $&out_margin"
+let ibias_ua = op1.ibias_op * 1e6
+let vocm_v = op1.vocm_dc
+echo "ibias_ua = $&ibias_ua"
+echo "vocm_v = $&vocm_v"
 let ugf_dm = ac2.f_dm / 1e6
 let ugf_cm = ac4.f_cm / 1e6
 let ugf_icm = f_icm / 1e6

@@ -18,6 +18,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 CONFIG      = "corners/crossed.toml"
+REFERENCE   = "signoff/fultap.toml"
 CAUSES      = "corners/causes.toml"
 OUT         = "build/crossed"
 DOC         = "doc/crossed_corners.rst"
@@ -27,17 +28,18 @@ BUDGET_MIN  = 180.0
 
 # estimated CPU minutes of one run, for the budget
 COST_MIN = {
-    "startup":    2.0,
-    "stability":  1.5,
-    "sfdr":      14.0,
-    "delay":     28.0,
+    "startup":    2.5,
+    "stability":  1.0,
+    "sfdr":      15.0,
+    "delay":     30.0,
 }
 
 # The NMOS against PMOS crossings bear on the switch drivers and the DAC code
 # logic only.
 LOGIC_BENCHES = ("delay", "sfdr")
 
-# Short runs first, then the long ones, those that can show the most ahead.
+# Short runs first, then the long ones, those most likely to fail ahead: the
+# drivers' unequal edges, then the DAC tails with little headroom.
 ORDER = [
     ("startup",   "ss_hv_cold"),
     ("startup",   "ff_lv_hot"),
@@ -52,30 +54,31 @@ ORDER = [
     ("delay",     "sf_lv_cold"),
     ("delay",     "fs_lv_cold"),
     ("sfdr",      "ss_bcs_cold"),
-    ("delay",     "ff_hv_cold"),
-    ("sfdr",      "ff_wcs_hot"),
-    ("delay",     "ss_hv_cold"),
-    ("sfdr",      "ss_hv_cold"),
-    ("delay",     "ff_lv_hot"),
-    ("sfdr",      "ff_lv_hot"),
-    ("sfdr",      "ff_hv_cold"),
-    ("sfdr",      "sf_lv_cold"),
     ("sfdr",      "fs_lv_cold"),
+    ("delay",     "ff_hv_cold"),
+    ("delay",     "ss_hv_cold"),
+    ("delay",     "ff_lv_hot"),
+    ("sfdr",      "ss_hv_cold"),
+    ("sfdr",      "ff_lv_hot"),
+    ("sfdr",      "sf_lv_cold"),
+    ("sfdr",      "ff_hv_cold"),
+    ("sfdr",      "ff_wcs_hot"),
     ("delay",     "ss_bcs_cold"),
     ("delay",     "ff_wcs_hot"),
 ]
 
-# extra figures printed beside the rows
+# operating figures printed beside the rows, with their column titles
 EXTRA_FIGURES = {
-    "startup":   ["ibias_ua", "tail_vsd_v", "sum_cm_v"],
-    "stability": ["ibias_ua", "ugf_dm_mhz"],
-    "sfdr":      [],
-    "delay":     ["window_bad_frames", "window_overlaps"],
+    "startup":   [("ibias_ua", "IB0 (µA)"), ("tail_vsd_v", "DAC tail Vsd (V)"), ("sum_cm_v", "SUM CM (V)"),
+                  ("vocm_v", "VOCM (V)")],
+    "stability": [("ibias_ua", "IBT (µA)"), ("ugf_dm_mhz", "DM unity gain (MHz)"), ("out_cm_v", "Output CM (V)")],
+    "sfdr":      [("sfdr_spur_mhz", "Worst spur (MHz)")],
+    "delay":     [("window_frames", "Frames"), ("error_max_ns", "Delay error (ns)")],
 }
 
 NUMBER    = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE    = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
-VERDICT   = re.compile(rf"^row (\w+), (met|missed) on the (\w+): ({NUMBER}) (\S+) \(at (least|most) ({NUMBER})\) at (\S+)$")
+VERDICT   = re.compile(rf"^row (\w+), (met|missed) on the ([\w -]+?): ({NUMBER}) (\S+) \(at (least|most) ({NUMBER})\) at (\S+)$")
 UNMEASURED = re.compile(r"^row (\w+), not measured: (.+)$")
 
 
@@ -98,13 +101,14 @@ class Row:
 
 @dataclass
 class RowResult:
-    row:    str
-    figure: str
-    limit:  str
-    value:  float | None
-    unit:   str
-    status: str
-    reason: str = ""
+    row:     str
+    figure:  str
+    limit:   str
+    value:   float | None
+    unit:    str
+    status:  str
+    reason:  str = ""
+    netlist: str = ""
 
 
 @dataclass
@@ -151,6 +155,37 @@ def load_config(path):
         bound = "min" if "min" in spec else "max"
         rows.append(Row(spec["name"], spec["figure"], bound, float(spec[bound]), spec.get("unit", "")))
     return corners, rows
+
+
+def drift(mine, locked):
+    """Cells and benches of two configurations that differ, bench time-outs aside."""
+    def entries(config, key):
+        return {entry.get("name"): {name: value for name, value in entry.items() if name != "minutes"}
+                for entry in config.get(key, [])}
+    differences = []
+    for key in ("cell", "bench"):
+        ours, theirs = entries(mine, key), entries(locked, key)
+        for name in sorted(set(ours) | set(theirs), key=str):
+            if ours.get(name) != theirs.get(name):
+                differences.append(f"{key} {name}")
+    return differences
+
+
+def check_drift(path, reference):
+    try:
+        mine = tomllib.loads(Path(path).read_text())
+        locked = tomllib.loads(Path(reference).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CrossedError(f"cannot compare {path} with {reference}: {error}") from None
+    differences = drift(mine, locked)
+    if differences:
+        raise CrossedError(f"{path} no longer holds the cells and benches of {reference}: " + ", ".join(differences))
+
+
+def drawn_cells(path):
+    """Cells that the configuration simulates from their layout."""
+    config = tomllib.loads(Path(path).read_text())
+    return [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
 
 
 def plan(corners, rows, order=ORDER):
@@ -254,9 +289,8 @@ def judge(bench, crossing, rows, stdout, figures):
         if verdict["status"] == "failed":
             results.append(RowResult(row.name, name, limit_text(row), None, row.unit, "failed", verdict["reason"]))
             continue
-        if verdict["corner"] != crossing or verdict["netlist"] != "schematic":
-            raise CrossedError(f"row {row.name} was judged at {verdict['corner']} on the {verdict['netlist']}, "
-                               f"not at {crossing} on the schematic")
+        if verdict["corner"] != crossing:
+            raise CrossedError(f"row {row.name} was judged at {verdict['corner']}, not at {crossing}")
         if verdict["bound"] != row.bound or not math.isclose(verdict["limit"], row.limit):
             raise CrossedError(f"row {row.name} was judged against a limit other than the configuration's")
         value = verdict["value"]
@@ -265,7 +299,8 @@ def judge(bench, crossing, rows, stdout, figures):
         met = value >= row.limit if row.bound == "min" else value <= row.limit
         if met != (verdict["status"] == "met"):
             raise CrossedError(f"row {row.name}: signoff says {verdict['status']} for {value:g} against {limit_text(row)}")
-        results.append(RowResult(row.name, name, limit_text(row), value, row.unit, verdict["status"]))
+        results.append(RowResult(row.name, name, limit_text(row), value, row.unit, verdict["status"],
+                                 netlist=verdict["netlist"]))
     if not results:
         raise CrossedError(f"no row of the configuration reads bench {bench}")
     return results
@@ -437,10 +472,17 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
-def render(corners, results, started, causes):
+def netlist_sentence(drawn):
+    if not drawn:
+        return "Every cell is simulated from its schematic."
+    names = " and ".join(drawn) if len(drawn) < 3 else ", ".join(drawn[:-1]) + " and " + drawn[-1]
+    return (f"The cells {names} are simulated from their extracted layouts in every bench that holds them, "
+            "and the other cells from their schematics.")
+
+
+def render(corners, results, started, causes, drawn=()):
     ran = [result for result in results if result.status != "not run"]
     cpu_min = sum(result.cpu_s or 0 for result in results) / 60
-    by_key = {(result.bench, result.crossing): result for result in results}
     lines = [
         ".. " + "=" * 75,
         ".. crossed_corners.rst    Blocks at crossed supply, temperature and process",
@@ -455,16 +497,18 @@ def render(corners, results, started, causes):
         "",
         "Each block was run on its shortest bench at crossings of the supply (1.08 to 1.32 V) and temperature "
         "(-20 to 85 °C) ranges that the three sign-off corners leave out, against the limits of the sign-off rows. "
-        f"The runs were made with ``make crossed``, started {started}, on the schematic netlists of this revision: "
+        f"The runs were made by ``python3 corners/crossed.py``, which ``make crossed`` calls, {started}, "
+        "on the netlists of this revision: "
         f"{len(ran)} of {len(results)} planned runs ran, one ngspice thread each, for {cpu_min:.0f} CPU minutes "
-        "in all, with the sign-off's fixed seed. The crossings below were used; VDDD equals VDDA at each.",
+        f"in all, with the sign-off's fixed seed. {netlist_sentence(list(drawn))} "
+        "The crossings below were used; VDDD equals VDDA at each.",
         "",
     ]
     lines += list_table(["Crossing", "MOS", "Supply", "Temperature", "Resistors and capacitors"],
                         [corner_row(corner) for corner in corners], [16, 8, 10, 14, 22])
 
     lines += ["2. Results", "==========", "",
-              "The table lists each row of each run with its limit, the figure from the schematic and its status. "
+              "The table lists each row of each run with its limit, its figure and its status. "
               "A run that gave no figure is listed as failed with signoff's reason; a run that was never started "
               "is listed as not run.", ""]
     table = []
@@ -482,30 +526,34 @@ def render(corners, results, started, causes):
     if delay_runs:
         lines += ["3. Delay cell gain against delay code", "=====================================", "",
                   "The delay bench fits the tap gain at each delay code at full scale. The droop is the gain at "
-                  "code 4 less that at code 0, and the window counts are those of the same run.", ""]
+                  "code 0 over that at code 4, so a positive droop is gain lost over the longer hold, and the "
+                  "window counts are those of the same run.", ""]
         table = []
         for result in delay_runs:
             gains = [result.figures.get(f"gain{code}_db") for code in range(5)]
-            droop = gains[4] - gains[0] if None not in (gains[0], gains[4]) else None
+            droop = result.figures.get("droop_db")
+            if droop is None and None not in (gains[0], gains[4]):
+                droop = gains[0] - gains[4]
             table.append([result.crossing, *(number(gain) for gain in gains), number(droop),
                           number(result.figures.get("window_bad_frames")), number(result.figures.get("window_overlaps"))])
         lines += list_table(["Crossing", "Code 0 (dB)", "Code 1", "Code 2", "Code 3", "Code 4", "Droop (dB)",
                              "Bad frames", "Overlaps"], table, [14, 10, 8, 8, 8, 8, 10, 8, 8])
 
-    extras = []
-    for result in results:
-        shown = [f"{name} = {number(result.figures[name])}" for name in EXTRA_FIGURES.get(result.bench, [])
-                 if name in result.figures]
-        if shown:
-            extras.append([result.bench, result.crossing, ", ".join(shown),
-                           "" if result.cpu_s is None else f"{result.cpu_s:.0f}"])
     section = 4 if delay_runs else 3
-    if extras:
-        title = f"{section}. Operating figures and run cost"
-        lines += [title, "=" * len(title), "",
-                  "The following figures of the same runs show the operating point behind the rows.", ""]
-        lines += list_table(["Bench", "Crossing", "Figures", "CPU (s)"], extras, [10, 14, 60, 8])
-        section += 1
+    title = f"{section}. Operating figures and run cost"
+    lines += [title, "=" * len(title), "",
+              "The tables below give further figures of the same runs, which show the operating point behind "
+              "the rows, and the CPU time of each run.", ""]
+    for bench, extras in EXTRA_FIGURES.items():
+        runs = [result for result in results if result.bench == bench and result.cpu_s is not None]
+        if not runs:
+            continue
+        lines += [f"The {bench} runs gave the following.", ""]
+        table = [[result.crossing, *(number(result.figures.get(name)) for name, _ in extras), f"{result.cpu_s:.0f}"]
+                 for result in runs]
+        lines += list_table(["Crossing", *(header for _, header in extras), "CPU (s)"], table,
+                            [14, *([12] * len(extras)), 8])
+    section += 1
 
     faults = [result for result in results if result.status in ("failed", "missed")]
     title = f"{section}. Failures"
@@ -541,6 +589,22 @@ def load_results(path):
         raise CrossedError(f"cannot read the results in {path}: {error}") from None
 
 
+def merge_results(loaded, pairs):
+    """One result a planned run from several invocations, a run that was started ahead of one that was not."""
+    chosen = {}
+    for _, results in loaded:
+        for result in results:
+            key = (result.bench, result.crossing)
+            held = chosen.get(key)
+            if held is None or held.status == "not run" and (result.status != "not run" or "left out" in held.reason):
+                chosen[key] = result
+    missing = [pair for pair in pairs if pair not in chosen]
+    if missing:
+        raise CrossedError("the results lack " + ", ".join(f"{bench} at {crossing}" for bench, crossing in missing))
+    started = min(started for started, _ in loaded)
+    return started, [chosen[pair] for pair in pairs]
+
+
 # ---------------------------------------------------------------------------
 # Entry
 # ---------------------------------------------------------------------------
@@ -548,7 +612,7 @@ def load_results(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="crossed.py", description="Shortest bench of each block at crossed corners")
     parser.add_argument("--config", default=CONFIG)
-    parser.add_argument("--out", default=OUT)
+    parser.add_argument("--out", default=OUT, help="with --doc-only, folders with commas between them")
     parser.add_argument("--doc", default=DOC)
     parser.add_argument("--causes", default=CAUSES)
     parser.add_argument("--workers", type=int, default=WORKERS)
@@ -564,8 +628,14 @@ def main(argv=None):
         causes = load_causes(args.causes)
         results_path = Path(args.out) / RESULTS
         if args.doc_only:
-            started, results = load_results(results_path)
+            loaded = [load_results(Path(folder) / RESULTS) for folder in args.out.split(",")]
+            started, results = merge_results(loaded, pairs)
+            if len(loaded) > 1:
+                started = f"in {len(loaded)} invocations, the first started {started}"
+            else:
+                started = f"started {started}"
         else:
+            check_drift(args.config, REFERENCE)
             deadline = None
             if args.deadline:
                 hour, minute = (int(part) for part in args.deadline.split(":"))
@@ -584,11 +654,12 @@ def main(argv=None):
             results += [RunResult(bench, crossing, "not run", "not started: the deadline")
                         for bench, crossing in pairs if (bench, crossing) not in {(r.bench, r.crossing) for r in results}]
             save_results(results_path, started, results)
+            started = f"started {started}"
     except CrossedError as error:
         print(f"crossed: {error}", file=sys.stderr)
         return 1
 
-    Path(args.doc).write_text(render(corners, results, started, causes))
+    Path(args.doc).write_text(render(corners, results, started, causes, drawn_cells(args.config)))
     bad = [result for result in results if result.status != "met"]
     print(f"crossed: {len(results) - len(bad)} of {len(results)} runs met every row; see {args.doc}")
     return 1 if bad else 0
