@@ -91,19 +91,19 @@ the covering part is listed in the sign-off's pending list.
      - The simulation budget assumed 3.8 µs per MOSFET-step where about 7 µs is usual.
      - medium
      - Plan at 7 µs; canceller off and on in one run; all delay codes in one run; faults on short rows.
-     - met on the schematic in the CI run: sfdr 61.5, 56.1 and 60.0 dB at tt, ss_cold and ff_hot; TX CM 0.20 V at ss_cold in the sfdr_tx_cm_high row0
+     - measured: 72 to 78 µs of CPU per MOSFET per accepted step and 74 minutes of CI on eight cores (575 core-minutes), ten times the planned cost; see C-1
      - measured cost per MOSFET-step and CI wall time in the README
    * - DR-11
      - Stability shown at 1 pF said nothing of heavier output loads.
      - low
      - OUTP/OUTN load 0.5 to 2 pF; stability shown at 2 pF.
-     - met on the schematic in the CI run: sfdr 61.5, 56.1 and 60.0 dB at tt, ss_cold and ff_hot; TX CM 0.20 V at ss_cold in the sfdr_tx_cm_high row1
+     - met on the schematic in the CI run: tia_pm_dm 62.1 deg and tia_pm_cm 88.0 deg at worst, with 2 pF on each output
      - tia_pm_dm and tia_pm_cm at 2 pF
    * - DR-12
      - The hold-node rule Cs ≥ 3 (Ch + 2Ct) could not be met and was not the pole's formula.
      - low
      - β = Ch/(K + Ch) ≤ 0.3.
-     - met on the schematic in the CI run: sfdr 61.5, 56.1 and 60.0 dB at tt, ss_cold and ff_hot; TX CM 0.20 V at ss_cold in the sfdr_tx_cm_high row2
+     - met on the schematic: the delay bench's hold-pole fit prints β at every corner
      - delay bench prints β
    * - DR-13
      - Top-plate capacitance Cp samples too, so the gain is (Cs(t) + Cp)/(K + Cp); with K = 1 pF and Cu = Cs0/55,
@@ -111,5 +111,138 @@ the covering part is listed in the sign-off's pending list.
      - medium
      - Cu = Cs0/45 (+13 % before parasitics, 1.89 % steps); the trim range bench measures codes 0, 8 and 15 and
        the project's rows trim_range_up and trim_range_down fail below ±10 %.
-     - met on the schematic in the CI run: sfdr 61.5, 56.1 and 60.0 dB at tt, ss_cold and ff_hot; TX CM 0.20 V at ss_cold in the sfdr_tx_cm_high row3
+     - met on the schematic in the CI run: +13.8 % and -15.1 % at ss_cold (trimrange bench); the same rows on the extracted tap are open
      - trimrange bench at every corner (schematic; extracted tap not built)
+
+2. Review of the first cut
+==========================
+
+The first circuit met every transistor row on the schematic. Its review worked the sign-off run, the benches and
+the circuits through again and found the cases below. Status and covering runs are those of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 12 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - C-1
+     - A clean-clone sign-off took 575 ngspice core-minutes (74 minutes on eight cores): 72 to 78 µs of CPU per
+       MOSFET per accepted step, and 40 trim runs of which 13 repeated the first.
+     - high
+     - One scaled loading delay cell for three in the one-tap bench; a second trim run only where the
+       procedure moves the code; the first window at 65 ns instead of a longer settling.
+     - STATUS_C1
+     - CPU of each bench and the CI time in the README
+   * - C-2
+     - The full-scale gain of one trim sample moved by 1.2 % between gear and trap and with a halved step,
+       more than half of the ±2 % trim window.
+     - high
+     - chgtol 1e-16 with trap and reltol 1e-3; the tone fit averages over one ring turn, carries the third
+       harmonic and opens at 65 ns (doc/notes, sim_charge_tolerance and tone_fit_images).
+     - met: with the chosen settings the full-scale gain lies within 0.05 % of a tight reference, of its halved self and of gear at tt, ss_cold and ff_hot (extracted tap)
+     - make convergence at tt, ss_cold and ff_hot
+   * - C-3
+     - Six trim samples that moved from code 8 to 7 stepped 2.2 to 2.8 % against the 1.89 % the procedure
+       assumed; the open 8 Cu segment switch had half the junction per farad of the others.
+     - medium
+     - XMS3 and XMA3 put the segment on their outer diffusions, so every open segment leaves the same share of
+       junction; the procedure reads its law from a table measured at ss_cold (fultap/trim_law.txt).
+     - STATUS_C3
+     - trimrange bench: codes 0, 7, 8, 9 and 15, row trim_carry_dnl
+   * - C-4
+     - The co-simulated phase generator answered 1 ns after its clock, and its clock had been moved ahead to
+       suit; real flip-flops would race the closing edge.
+     - high
+     - CKL from the CKI output stage; the co-simulation delay is the kit flip-flop's clock-to-output
+       (0.13 to 0.42 ns); the benches run the short end.
+     - met: no bad frame and no overlap with 0.13 ns and with 0.42 ns at tt, ss_cold and ff_hot (make windows, extracted tap)
+     - delay bench window counts at every corner; make windows at both ends
+   * - C-5
+     - The start-up bench put ideal B-source tails where the DACs are, so a tail out of headroom during the
+       ramp could not show.
+     - medium
+     - The bench runs bias, TIA, clocking, the four delay cells and four real DACs at code 0 from a supply ramp with the clock held and reset asserted; the ideal-tail stress stays as an added case.
+     - met: start-up in 0.89, 0.93 and 0.85 µs at tt, ss_cold and ff_hot with the least DAC tail at 0.41, 0.30 and 0.51 V of Vsd (startup bench, extracted delay cells and DACs)
+     - startup bench at every corner
+   * - C-6
+     - The stability bench fed the TIA from an ideal 10 µA and an ideal VOCM.
+     - low
+     - IBT, VOCM, VCM and the DAC references come from fultap_bias.
+     - met: pm_dm 63.5, 63.0 and 62.9 deg, pm_cm 89 deg or more, at tt, ss_cold and ff_hot (stability bench, extracted DACs)
+     - stability bench at every corner
+   * - C-7
+     - Four rows of this table (DR-10 to DR-13) carried the status of DR-1.
+     - low
+     - Each row states its own figure and run.
+     - fixed in this table
+     - this table
+   * - C-8
+     - At ff_hot the full-scale gain fell 0.17 dB from delay code 0 to code 4, against 0.04 dB at tt.
+     - medium
+     - Quantified: the delay bench prints droop_db at every corner, and the cancel and model benches take each
+       code's own gain and latency from a same-corner run, so the droop is inside their figures.
+     - quantified: the delay bench prints droop_db; at the crossings sf and fs at 1.08 V and -20 °C and ff at 1.32 V and -20 °C it was 0.035 to 0.041 dB (crossed-corner table); the figures of the sign-off corners are in the README
+     - delay bench (droop_db); crossed-corner table
+   * - C-9
+     - Twenty ss_cold samples showed 13.4 mV standard deviation of output offset.
+     - medium
+     - The fixed summing-node sinks, the largest term, run at L 1 µm; the trim bench prints each sample's
+       offset (doc/notes, output_offset_sinks).
+     - open: 11.6 mV standard deviation after the fix (20 samples at ss_cold, offset bench, schematic of the bias, TIA and DACs); the parts found add up to 6.8 mV, and the rest is not found
+     - make offset; trim bench offset_mv
+
+3. Review of the revised plan
+=============================
+
+After the first cut the plan was revised, and its second review worked cases through the revision. The
+findings and their state follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 12 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - R2-1
+     - At the measured cost per simulated nanosecond, the first cut's run lengths alone came to about
+       400 core-minutes, and the budget table left out the planted faults.
+     - high
+     - The budget counts simulated nanoseconds at the measured cost and includes the faults; the bar is
+       360 core-minutes with an aim of 240.
+     - STATUS_C1
+     - CPU of each bench and the clean-clone CI time in the README
+   * - R2-2
+     - A 0.1 % convergence demand with a 1.2 % spread would have needed a quarter of the step and about
+       800 core-minutes.
+     - high
+     - The cause of the spread was found first: chgtol, and the fit's leakage of images and the third
+       harmonic. The chosen setting moves the gain by 0.001 % when halved.
+     - met: with the chosen settings the full-scale gain lies within 0.05 % of a tight reference, of its halved self and of gear at tt, ss_cold and ff_hot (extracted tap)
+     - make convergence; doc/notes, sim_charge_tolerance
+   * - R2-3
+     - Ten or more stages of the model's agreement bench would need about 49 minutes in one run.
+     - medium
+     - Nine stages: codes 0 to 4 at full scale, one smaller weight of each sign, trims 0 and 15.
+     - not built
+     - model_gain bench (not built)
+   * - R2-4
+     - An UPDATE strobe races its synchronised data and can load a TRIM of 0000 for 0111 to 1000.
+     - medium
+     - No UPDATE strobe; CODE and TRIM are static, DSEL is synchronised and taken once per ring turn.
+     - not built
+     - logic bench (not built)
+   * - R2-5
+     - Taps with different delay codes share no frame boundary, so a TRIM change reaches held paths.
+     - medium
+     - TRIM is a static production setting; a later adaptive mode loads each tap in its own gap.
+     - not built
+     - datasheet (not built)
