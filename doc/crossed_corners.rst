@@ -9,7 +9,7 @@ FULTAP crossed-corner checks
 1. Crossings
 ============
 
-Each block was run on its shortest bench at crossings of the supply (1.08 to 1.32 V) and temperature (-20 to 85 °C) ranges that the three sign-off corners leave out, against the limits of the sign-off rows. The runs were made by ``python3 corners/crossed.py``, which ``make crossed`` calls, in 3 invocations, the first started 2026-12-20 09:23 UTC, on the netlists of this revision: 19 of 24 planned runs ran, one ngspice thread each, for 161 CPU minutes in all, with the sign-off's fixed seed. The cells fultap_delay and fultap_dac are simulated from their extracted layouts in every bench that holds them, and the other cells from their schematics. The crossings below were used; VDDD equals VDDA at each.
+Each block was run on its shortest bench at crossings of the supply (1.08 to 1.32 V) and temperature (-20 to 85 °C) ranges that the three sign-off corners leave out, against the limits of the sign-off rows. The runs were made by ``python3 corners/crossed.py``, which ``make crossed`` calls, in 3 invocations, the first started 2026-12-20 09:23 UTC, on the netlists of the working tree at the time of each run: 19 of 24 planned runs ran, one ngspice thread each, for 161 CPU minutes in all, with the sign-off's fixed seed. The cells fultap_delay and fultap_dac are simulated from their extracted layouts in every bench that holds them, and the other cells from their schematics. The crossings below were used; VDDD equals VDDA at each.
 
 .. list-table::
    :header-rows: 1

@@ -498,7 +498,7 @@ def render(corners, results, started, causes, drawn=()):
         "Each block was run on its shortest bench at crossings of the supply (1.08 to 1.32 V) and temperature "
         "(-20 to 85 °C) ranges that the three sign-off corners leave out, against the limits of the sign-off rows. "
         f"The runs were made by ``python3 corners/crossed.py``, which ``make crossed`` calls, {started}, "
-        "on the netlists of this revision: "
+        "on the netlists of the working tree at the time of each run: "
         f"{len(ran)} of {len(results)} planned runs ran, one ngspice thread each, for {cpu_min:.0f} CPU minutes "
         f"in all, with the sign-off's fixed seed. {netlist_sentence(list(drawn))} "
         "The crossings below were used; VDDD equals VDDA at each.",
