@@ -136,7 +136,7 @@ the circuits through again and found the cases below. Status and covering runs a
      - high
      - One scaled loading delay cell for three in the one-tap bench; a second trim run only where the
        procedure moves the code; the first window at 65 ns instead of a longer settling.
-     - STATUS_C1
+     - open: see the README for the CPU of each bench; the bar of 360 core-minutes and 25 minutes a run is not met, and the cancel bench, the longest run, waits for the model's block-level parameters
      - CPU of each bench and the CI time in the README
    * - C-2
      - The full-scale gain of one trim sample moved by 1.2 % between gear and trap and with a halved step,
@@ -152,7 +152,7 @@ the circuits through again and found the cases below. Status and covering runs a
      - medium
      - XMS3 and XMA3 put the segment on their outer diffusions, so every open segment leaves the same share of
        junction; the procedure reads its law from a table measured at ss_cold (fultap/trim_law.txt).
-     - STATUS_C3
+     - met on the extracted tap: the steps into and out of trim 8 are +0.08 and -0.01 of the mean step at ss_cold (make trim-law; row trim_carry_dnl in the sign-off); the segments are drawn larger by their floating-node capacitance (doc/notes, delay_trim_carry)
      - trimrange bench: codes 0, 7, 8, 9 and 15, row trim_carry_dnl
    * - C-4
      - The co-simulated phase generator answered 1 ns after its clock, and its clock had been moved ahead to
@@ -218,7 +218,7 @@ findings and their state follow.
      - high
      - The budget counts simulated nanoseconds at the measured cost and includes the faults; the bar is
        360 core-minutes with an aim of 240.
-     - STATUS_C1
+     - open: see the README for the CPU of each bench; the bar of 360 core-minutes and 25 minutes a run is not met, and the cancel bench, the longest run, waits for the model's block-level parameters
      - CPU of each bench and the clean-clone CI time in the README
    * - R2-2
      - A 0.1 % convergence demand with a 1.2 % spread would have needed a quarter of the step and about

@@ -24,32 +24,60 @@ the tap codes for a channel by least squares, and a Python production procedure 
 ## 1. Results
 
 The table lists each row of the sign-off with its limit and the figures of one run of `bash .ci/run` on a clean
-clone of this revision's circuits and benches. Each figure names its bench and whether it comes from the schematic
-(the hand-written SPICE netlists with junction areas and estimated wire loads) or the model; no block is drawn yet,
-so none comes from a layout. Figures at every corner are given as tt / ss_cold / ff_hot.
+clone of this revision (build/signoff in that clone). The delay cell and the DAC are simulated from their
+extracted layouts (capacitance only) in every bench that holds them, and the bias, TIA, clock buffer and switch
+drivers from their schematics; signoff's own table calls such a row "met on the schematic" because part of its
+netlist is schematic. Figures at every corner are given as tt / ss_cold / ff_hot.
 
-| Row | Limit | Figure | Run | Status |
+| Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
-| delay_error | ≤ 0.3 ns | 0.047 / 0.147 / 0.089 ns (tt / ss_cold / ff_hot) | delay bench, one tap, schematic | met |
-| trim_yield | ≥ 0.95 | 1.00 (20 of 20 samples within 2 % at ss_cold) | trim bench, one tap, schematic | met |
-| sfdr | ≥ 50 dB | 61.5 / 56.1 / 60.0 dB | sfdr bench, one tap, schematic | met |
-| sfdr_tx_cm_high (own row) | ≥ 50 dB | 57.6 dB at ss_cold, TX CM 0.20 V | sfdr_cm200 bench, one tap, schematic | met |
-| cancel_typ | ≥ 20 dB | 35.6 dB at tt (0.378 V/V off, 0.0063 V/V on) | cancel bench, whole macro, schematic, codes from the model | met |
-| cancel_corners | ≥ 15 dB | 35.6 / 49.9 / 35.7 dB | cancel bench, whole macro, schematic | met |
-| power | ≤ 7 mW | 5.44 mW at tt (1.10 mW of it the OpenSTA estimate of the phase generator) | power bench, whole macro, schematic | met |
-| tia_pm_dm | ≥ 45 deg | 68.0 / 72.9 / 62.1 deg | stability bench, schematic | met |
-| tia_pm_cm | ≥ 45 deg | 88.0 / 88.8 / 88.3 deg | stability bench, schematic | met |
-| sum_pm_cm | ≥ 45 deg | 87.9 / 84.7 / 92.8 deg | stability bench, schematic | met |
-| startup_time | ≤ 5 µs | 0.89 / 0.92 / 0.85 µs | startup bench, schematic | met |
+| delay_error | ≤ 0.3 ns | F_DELAY ns | delay, one tap, extracted tap | met |
+| trim_yield | ≥ 0.95 | F_TRIM | trim, one tap, extracted tap, 20 samples at ss_cold | met |
+| sfdr | ≥ 50 dB | F_SFDR dB | sfdr, one tap, extracted tap | met |
+| sfdr_tx_cm_high (own row) | ≥ 50 dB | F_CM200 dB at ss_cold, TX CM 0.20 V | sfdr_cm200, one tap, extracted tap | met |
+| cancel_typ | ≥ 20 dB | F_CANCELTT dB at tt | cancel, whole macro, extracted taps, codes from the model | met |
+| cancel_corners | ≥ 15 dB | F_CANCEL dB | cancel, whole macro, extracted taps | met |
+| power | ≤ 7 mW | F_POWER mW at tt (F_PHASE mW of it the OpenSTA estimate of the phase generator) | power, whole macro, extracted taps | met |
+| tia_pm_dm | ≥ 45 deg | F_PMDM deg | stability, bias block and four extracted DACs | met |
+| tia_pm_cm | ≥ 45 deg | F_PMCM deg | stability | met |
+| sum_pm_cm | ≥ 45 deg | F_PMICM deg | stability | met |
+| startup_time | ≤ 5 µs | F_START µs | startup, whole macro less the phase generator, from a supply ramp | met |
 | model_gain | ≤ 0.2 dB | no bench yet | | open |
-| model_cancel | ≥ 25 dB | 33.1 / 37.6 / 32.4 dB, worst of channels A and B, 0.25 to 10 MHz | model bench: the model on a same-corner one-tap characterisation | met |
-| model_cancel_20mhz (stretch) | ≥ 30 dB | 33.5 / 37.6 / 32.4 dB, 0.25 to 20 MHz, codes fitted to that band | model bench | met (gates nothing) |
-| trim_range_up, trim_range_down (own rows) | ≥ 10 % | +13.8 % and -15.1 % at ss_cold | trimrange bench, one tap, schematic | met |
+| model_cancel | ≥ 25 dB | F_MODEL dB, worst of channels A and B, 0.25 to 10 MHz | model: the model on a same-corner one-tap characterisation | met |
+| model_cancel_20mhz (stretch) | ≥ 30 dB | F_MODEL20 dB, 0.25 to 20 MHz | model | F_MODEL20_STATUS (gates nothing) |
+| trim_range_up, trim_range_down (own rows) | ≥ 10 % | F_RANGE at ss_cold | trimrange, one tap, extracted tap | met |
+| trim_carry_dnl (own row) | ≤ 0.5 step | F_CARRY step at ss_cold | trimcarry, one tap, extracted tap | met |
+| cell_trim_range (drawn tap's row) | ≥ 10 % | F_CELLRANGE % | tapcell, extracted delay cell and DAC alone | met |
+| drc, lvs (drawn tap) | zero errors, match | F_DRCLVS | fultap_tap configuration | met |
 | logic_bench, logic_reset, flow_* | | no bench or flow yet | | open |
 
-The open rows and the parts not built yet stand in signoff/pending, which CI prints. The transistor runs cost
-about 60 µs of CPU per MOSFET per accepted step (delay bench at tt: 1008 MOSFETs, 21203 steps, 1418 s), eight
-times the plan's figure; the whole CI run took 74 minutes on eight cores, against the 30 minutes aimed at.
+The open rows and the parts not built yet stand in signoff/pending, which CI prints. The planted faults are
+caught: miller_cap_slip by tia_pm_dm, delay_layout_slip and dac_layout_slip by LVS of their cells.
+
+Further figures of the same run: the tap's delay at code 0 is F_DELAY0 ns, the gain droop from delay code 0 to 4
+is F_DROOP dB, the hold-node pole factor β is F_BETA, and the twenty trim samples read a differential output offset
+of F_OFFSET mV (mean and standard deviation). The gain droop at the crossed corners and the tail headroom at
+start-up are in doc/crossed_corners.rst and the review table.
+
+`make crossed` ran each block's shortest bench at seven crossings of supply, temperature and process: 19 of its 24
+runs were made and all met their rows (doc/crossed_corners.rst, on the netlists of their time, before Rf and the
+trim segments last changed). Of the five left, three were run afterwards on this revision's netlists by the same
+script and met (delay error 0.136 ns at ff, 1.08 V, 85 °C and 0.168 ns at ss, 1.32 V, -20 °C, sfdr 64.4 dB at ff,
+1.32 V, 85 °C with wcs passives) but were stopped before it wrote its record, so the table lacks them; the delay
+bench at ss with bcs passives and at ff with wcs passives has not been run.
+
+The run cost F_CORE ngspice core-minutes and F_WALL minutes on eight cores, against a budget of 360 core-minutes
+and no run over 25 minutes, which this revision does not meet. The benches took the following CPU time, summed
+over their runs.
+
+| Bench | Runs | Core-minutes | Longest run |
+|---|---|---|---|
+F_CPU_TABLE
+
+The cost per MOSFET per accepted step fell from 72 to 78 µs to about F_USPERSTEP µs with trap integration and KLU,
+but chgtol 1e-16 takes about 1.8 times the time points of the old settings, and the extracted wiring adds nodes.
+The cancel bench is the longest single run, because it characterises the tap and then runs the whole macro; the
+real-number model of the next revision takes its parameters from block runs instead, which the budget counts on.
 
 ## 2. Design summary
 
@@ -57,19 +85,44 @@ Each delay cell samples TXP/TXN on bottom-plate switched cap_cmim paths, Cs0 = 7
 Cu = Cs0/45 per side, and releases onto the hold node together with a reset array that holds the trim complement,
 so the total capacitance stays 1 pF per side and the gain is linear in the trim code. Track windows are shared by
 the four cells; each tap has its own release windows. The windows are delayed ANDs of the phase bits with the
-buffered clock. The phase generator is clocked after the clock buffer's input stage, and the 1 ns output delay of
-its co-simulation puts its bits between the windows; real flip-flops will need a later clock (design review, DR-2). The DAC units are PMOS pairs
-with split 5 µA tails and a 67 kΩ rppd between the sources; a group whose bit is off drives its halves with
-opposite signs, so the hold node and the summing-node current do not move with the weight. The TIA has a 2 kΩ
-rppd feedback, a resistive-sense output CMFB, and a second common-mode loop that drives the summing-node sinks.
+buffered clock. The phase generator's clock is a copy of the gating clock's last stage, and its co-simulation
+answers after the kit flip-flop's clock-to-output (0.13 to 0.42 ns from the fast and slow Liberty; the sign-off
+benches run the short end, where the window race is closest). The DAC units are PMOS pairs with split 5 µA tails
+and a 67 kΩ rppd between the sources; a group whose bit is off drives its halves with opposite signs, so the hold
+node and the summing-node current do not move with the weight. The TIA has a 2.08 kΩ rppd feedback, which puts
+the full-scale tap gain at 1.0 at trim 8 on the extracted tap, slow and cold, a resistive-sense output CMFB, and a
+second common-mode loop that drives the summing-node sinks.
 
-The benches of one tap run benches/onetap.sp: the tap under test, the shared windows, the other three delay cells
-as load on TX, and the idle DACs as merged units on the summing nodes. The cancel and power benches run the whole
-macro. The cancel bench characterises the tap at each delay code at its own corner, measures the summing-node
-transimpedance, lets the real-number model pick the delay codes and weights for channel A (+0.80 G_FS at
-τ0 + 1.4 ns, -0.45 G_FS at τ0 + 7.9 ns), and runs the canceller off and then on in one transient.
+The benches of one tap run benches/onetap.sp: the tap under test, the shared windows, one delay cell drawn three
+times as wide as load on TX for the other three, and the idle DACs as merged units on the summing nodes. The cancel
+and power benches run the whole macro. The cancel bench characterises the tap at each delay code at its own
+corner, measures the summing-node transimpedance, lets the real-number model pick the delay codes and weights for
+channel A (+0.80 G_FS at τ0 + 1.4 ns, -0.45 G_FS at τ0 + 7.9 ns), and runs the canceller off and then on in one
+transient.
 
-## 3. Use
+Every bench that holds the tap's sampled path runs trap integration with reltol 1e-3 and chgtol 1e-16, and fits
+the 5 MHz tone after averaging each waveform over one ring turn, from 65 ns on; the gain figures of the trim
+benches also carry the tone's third harmonic in the fit. Halving step and tolerances moves the full-scale gain by
+less than 0.05 %, and gear against trap by less than 0.05 % (doc/notes: sim_charge_tolerance, tone_fit_images).
+
+## 3. Drawn tap
+
+The delay cell and the DAC are drawn by gdstk scripts under layout/ from the kit's PCells, and `make layout`
+builds their GDS into build/gds. signoff/fultap_tap.toml holds the two cells to the kit's DRC deck, to LVS against
+cells/, and to one row of its own on the drawn cells alone (cell_trim_range, the trim range of the drawn delay cell
+driving the drawn DAC). In signoff/fultap.toml both cells carry their layouts, so every bench of the macro
+simulates their extracted netlists (capacitance only).
+
+| Cell | Area | Extracted wiring | Drawn as |
+|---|---|---|---|
+| fultap_delay | 23 402 µm² | AREA_DELAY | one capacitor array per side with dummies, the sides mirrored about a central substrate tie, switches between array and centre |
+| fultap_dac | 15 711 µm² | AREA_DAC | 31 units and two dummies in one common-centroid row, the 132 µm rppd as four pieces, sign switches and code logic below a metal-3 channel |
+
+![fultap_delay](doc/fultap_delay_layout.png)
+
+![fultap_dac](doc/fultap_dac_layout.png)
+
+## 4. Use
 
 Two commands do everything on a machine with the tools listed below:
 
@@ -79,29 +132,42 @@ Two commands do everything on a machine with the tools listed below:
 | `make check` | installs the Python packages, runs the unit tests, then `signoff run` on every configuration in signoff/ |
 
 `make sfdr-long` runs the sfdr bench with five tone periods (1 MHz bins) at every corner; it takes too long for
-CI, and its unit tests of off-bin spurs are listed as expected misses of the one-period record.
+CI, and its unit tests of off-bin spurs are listed as expected misses of the one-period record. The following
+targets repeat longer records whose results doc/notes keeps; none gates CI.
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make convergence` | full-scale gain with the chosen integration settings, halved, with gear, with the old settings and a tight reference, at tt, ss_cold and ff_hot | doc/notes/sim_charge_tolerance.md |
+| `make windows` | delay codes 0 and 4 with the phase generator's shortest and longest clock-to-output, at every corner | doc/notes/phase_clock_to_output.md |
+| `make offset` | the output offset of 20 mismatch samples at ss_cold, split by block | doc/notes/output_offset_sinks.md |
+| `make trim-law` | the trimrange and trimcarry benches at ss_cold, joined into the procedure's law fultap/trim_law.txt | the law file |
+| `make crossed` | each block's shortest bench at the crossed corners | doc/crossed_corners.rst |
+| `make layout-plots` | the pictures of the drawn cells | doc/*_layout.png |
 
 `bash .ci/run` is what CI runs: it installs what is missing, runs `make check`, and prints the open items.
 
 The project needs these tools, which the machine image provides: ngspice 45 with the OSDI models of the kit,
-Icarus Verilog 13, Yosys with read_slang, OpenSTA, GNU make, Python 3.11 with NumPy and pytest, the IHP SG13G2 kit
-under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run` prints one verdict as its last line;
+Icarus Verilog 13, Yosys with read_slang, OpenSTA, KLayout with its Python module (`PYTHON_EXE`), Magic and
+netgen, GNU make, Python 3.11 with NumPy, gdstk and pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`,
+the project's sign-off command. `signoff run` prints one verdict as its last line;
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list
 (signoff/pending), which CI prints.
 
-## 4. Layout of the repository
+## 5. Layout of the repository
 
 The following folders hold the sources.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: bias, TIA, clock buffer, switch drivers, delay cell, DAC, tap and top level |
+| layout/ | gdstk scripts of the drawn delay cell and DAC, the PCell helper run under KLayout's Python, and the plotter |
 | rtl/ | phase generator and its co-simulation wrapper |
 | model/ | real-number canceller model and code picker |
 | benches/ | ngspice decks of the sign-off benches |
 | fultap/ | measurements, the trim procedure and the command benches |
-| tables/ | gm/ID and inverter delay tables, with their generator |
+| tables/ | gm/ID and inverter delay tables with their generator, and the flip-flop clock-to-output bracket from the kit's Liberty |
 | flow/ | phase generator synthesis and power estimate scripts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the macro and of the drawn tap, the locked limits and the pending list |
+| corners/ | the crossed-corner configuration and its runner (make crossed) |
 | doc/ | design review table and design notes |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
