@@ -193,7 +193,7 @@ the circuits through again and found the cases below. Status and covering runs a
      - medium
      - The fixed summing-node sinks, the largest term, run at L 1 µm; the trim bench prints each sample's
        offset (doc/notes, output_offset_sinks).
-     - open: 11.6 mV standard deviation after the fix (20 samples at ss_cold, offset bench, schematic of the bias, TIA and DACs); the parts found add up to 6.8 mV, and the rest is not found
+     - open: 11.6 mV standard deviation after the fix in the offset bench (operating point, 20 samples at ss_cold), and 12.6 mV in the trim bench's 20 transient samples of the clean-clone run; the parts found add up to 6.8 mV, and the rest is not found
      - make offset; trim bench offset_mv
 
 3. Review of the revised plan

@@ -24,39 +24,43 @@ the tap codes for a channel by least squares, and a Python production procedure 
 ## 1. Results
 
 The table lists each row of the sign-off with its limit and the figures of one run of `bash .ci/run` on a clean
-clone of this revision (build/signoff in that clone). The delay cell and the DAC are simulated from their
+clone with an empty HOME, of the revision before the model and trim-range benches were given more than the
+default 30 minutes. In that run the model bench's three runs passed 30 minutes on the loaded machine and were
+stopped, so the sign-off of fultap.toml ended SIGNOFF FAIL there and fultap_tap.toml was then run by hand in the
+same clone (SIGNOFF PASS). The model figures below come from `signoff sim` runs of the model bench, at each corner,
+on the same netlists. A whole clean-clone run of this revision has not been made. The delay cell and the DAC are simulated from their
 extracted layouts (capacitance only) in every bench that holds them, and the bias, TIA, clock buffer and switch
 drivers from their schematics; signoff's own table calls such a row "met on the schematic" because part of its
 netlist is schematic. Figures at every corner are given as tt / ss_cold / ff_hot.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
-| delay_error | ≤ 0.3 ns | F_DELAY ns | delay, one tap, extracted tap | met |
-| trim_yield | ≥ 0.95 | F_TRIM | trim, one tap, extracted tap, 20 samples at ss_cold | met |
-| sfdr | ≥ 50 dB | F_SFDR dB | sfdr, one tap, extracted tap | met |
-| sfdr_tx_cm_high (own row) | ≥ 50 dB | F_CM200 dB at ss_cold, TX CM 0.20 V | sfdr_cm200, one tap, extracted tap | met |
-| cancel_typ | ≥ 20 dB | F_CANCELTT dB at tt | cancel, whole macro, extracted taps, codes from the model | met |
-| cancel_corners | ≥ 15 dB | F_CANCEL dB | cancel, whole macro, extracted taps | met |
-| power | ≤ 7 mW | F_POWER mW at tt (F_PHASE mW of it the OpenSTA estimate of the phase generator) | power, whole macro, extracted taps | met |
-| tia_pm_dm | ≥ 45 deg | F_PMDM deg | stability, bias block and four extracted DACs | met |
-| tia_pm_cm | ≥ 45 deg | F_PMCM deg | stability | met |
-| sum_pm_cm | ≥ 45 deg | F_PMICM deg | stability | met |
-| startup_time | ≤ 5 µs | F_START µs | startup, whole macro less the phase generator, from a supply ramp | met |
+| delay_error | ≤ 0.3 ns | 0.159 / 0.202 / 0.160 ns | delay, one tap, extracted tap | met |
+| trim_yield | ≥ 0.95 | 1.00: 20 of 20 samples within 2 %, gain at trim 8 from 0.989 to 1.011, codes 7 to 9 picked | trim, one tap, extracted tap, 20 samples at ss_cold | met |
+| sfdr | ≥ 50 dB | 66.6 / 61.5 / 62.6 dB | sfdr, one tap, extracted tap | met |
+| sfdr_tx_cm_high (own row) | ≥ 50 dB | 60.7 dB at ss_cold, TX CM 0.20 V | sfdr_cm200, one tap, extracted tap | met |
+| cancel_typ | ≥ 20 dB | 37.7 dB at tt (0.378 V/V off, 0.0049 V/V on) | cancel, whole macro, extracted taps, codes from the model | met |
+| cancel_corners | ≥ 15 dB | 37.7 / 31.0 / 36.2 dB | cancel, whole macro, extracted taps | met |
+| power | ≤ 7 mW | 5.44 mW at tt (1.10 mW of it the OpenSTA estimate of the phase generator) | power, whole macro, extracted taps | met |
+| tia_pm_dm | ≥ 45 deg | 63.5 / 63.0 / 62.9 deg | stability, bias block and four extracted DACs | met |
+| tia_pm_cm | ≥ 45 deg | 93.2 / 98.7 / 89.2 deg | stability | met |
+| sum_pm_cm | ≥ 45 deg | 97.3 / 104.6 / 93.1 deg | stability | met |
+| startup_time | ≤ 5 µs | 0.89 / 0.93 / 0.85 µs, least DAC tail Vsd 0.41 / 0.30 / 0.51 V | startup, whole macro less the phase generator, from a supply ramp | met |
 | model_gain | ≤ 0.2 dB | no bench yet | | open |
-| model_cancel | ≥ 25 dB | F_MODEL dB, worst of channels A and B, 0.25 to 10 MHz | model: the model on a same-corner one-tap characterisation | met |
-| model_cancel_20mhz (stretch) | ≥ 30 dB | F_MODEL20 dB, 0.25 to 20 MHz | model | F_MODEL20_STATUS (gates nothing) |
-| trim_range_up, trim_range_down (own rows) | ≥ 10 % | F_RANGE at ss_cold | trimrange, one tap, extracted tap | met |
-| trim_carry_dnl (own row) | ≤ 0.5 step | F_CARRY step at ss_cold | trimcarry, one tap, extracted tap | met |
-| cell_trim_range (drawn tap's row) | ≥ 10 % | F_CELLRANGE % | tapcell, extracted delay cell and DAC alone | met |
-| drc, lvs (drawn tap) | zero errors, match | F_DRCLVS | fultap_tap configuration | met |
+| model_cancel | ≥ 25 dB | 40.1 (tt run of an earlier revision with two-frame windows) / 39.2 / 37.8 dB, worst of channels A and B, 0.25 to 10 MHz | model: the model on a same-corner one-tap characterisation | met |
+| model_cancel_20mhz (stretch) | ≥ 30 dB | 40.1 / 39.2 / 37.8 dB, 0.25 to 20 MHz | model | met (gates nothing) |
+| trim_range_up, trim_range_down (own rows) | ≥ 10 % | +13.1 % and -13.3 % at ss_cold | trimrange, one tap, extracted tap | met |
+| trim_carry_dnl (own row) | ≤ 0.5 step | 0.05 step at ss_cold | trimcarry, one tap, extracted tap | met |
+| cell_trim_range (drawn tap's row) | ≥ 10 % | 11.27 to 11.54 %, least at ff_hot | tapcell, extracted delay cell and DAC alone | met |
+| drc, lvs (drawn tap) | zero errors, match | no DRC error, LVS match (150 and 260 devices), SIGNOFF PASS of fultap_tap | fultap_tap configuration | met |
 | logic_bench, logic_reset, flow_* | | no bench or flow yet | | open |
 
 The open rows and the parts not built yet stand in signoff/pending, which CI prints. The planted faults are
 caught: miller_cap_slip by tia_pm_dm, delay_layout_slip and dac_layout_slip by LVS of their cells.
 
-Further figures of the same run: the tap's delay at code 0 is F_DELAY0 ns, the gain droop from delay code 0 to 4
-is F_DROOP dB, the hold-node pole factor β is F_BETA, and the twenty trim samples read a differential output offset
-of F_OFFSET mV (mean and standard deviation). The gain droop at the crossed corners and the tail headroom at
+Further figures of the same run: the tap's delay at code 0 is 7.24 / 8.58 / 6.41 ns, the gain droop from delay code 0 to 4
+is 0.034 / 0.034 / 0.144 dB, the hold-node pole factor β is 0.226 / 0.259 / 0.232, and the twenty trim samples read a differential output offset
+of 0.1 mV mean and 12.6 mV standard deviation (-24.3 to +22.0 mV). The gain droop at the crossed corners and the tail headroom at
 start-up are in doc/crossed_corners.rst and the review table.
 
 `make crossed` ran each block's shortest bench at seven crossings of supply, temperature and process: 19 of its 24
@@ -66,15 +70,24 @@ script and met (delay error 0.136 ns at ff, 1.08 V, 85 °C and 0.168 ns at ss, 1
 1.32 V, 85 °C with wcs passives) but were stopped before it wrote its record, so the table lacks them; the delay
 bench at ss with bcs passives and at ff with wcs passives has not been run.
 
-The run cost F_CORE ngspice core-minutes and F_WALL minutes on eight cores, against a budget of 360 core-minutes
-and no run over 25 minutes, which this revision does not meet. The benches took the following CPU time, summed
-over their runs.
+The run of fultap.toml took about 95 minutes on eight cores, and the bar of 360 core-minutes with no run over
+25 minutes is not met. The table gives the wall time of each bench's runs on that machine, which other runs
+loaded beyond eight threads for part of the time, so it overstates their CPU by up to a half; the delay bench's
+own rusage at tt was 35 minutes.
 
-| Bench | Runs | Core-minutes | Longest run |
+| Bench | Runs | Minutes, summed | Longest run |
 |---|---|---|---|
-F_CPU_TABLE
+| trim | 20 (every sample kept the one run) | 180 | 18 |
+| cancel | 3 | 170 | 59 |
+| delay | 3 | 93 | 36 |
+| model | 3, stopped at the 30-minute default | 90 | 30 |
+| sfdr | 3 | 35 | 12 |
+| trimrange, trimcarry, sfdr_cm200 | 1 each at ss_cold | about 35 | about 16 |
+| power | 1 | 20 | 20 |
+| startup, stability | 3 each | 9 | 2 |
+| tapcell (fultap_tap.toml) | 3 | 24 | 8 |
 
-The cost per MOSFET per accepted step fell from 72 to 78 µs to about F_USPERSTEP µs with trap integration and KLU,
+The cost per MOSFET per accepted step fell from 72 to 78 µs to about 37 to 62 µs with trap integration and KLU,
 but chgtol 1e-16 takes about 1.8 times the time points of the old settings, and the extracted wiring adds nodes.
 The cancel bench is the longest single run, because it characterises the tap and then runs the whole macro; the
 real-number model of the next revision takes its parameters from block runs instead, which the budget counts on.
@@ -115,8 +128,8 @@ simulates their extracted netlists (capacitance only).
 
 | Cell | Area | Extracted wiring | Drawn as |
 |---|---|---|---|
-| fultap_delay | 23 402 µm² | AREA_DELAY | one capacitor array per side with dummies, the sides mirrored about a central substrate tie, switches between array and centre |
-| fultap_dac | 15 711 µm² | AREA_DAC | 31 units and two dummies in one common-centroid row, the 132 µm rppd as four pieces, sign switches and code logic below a metal-3 channel |
+| fultap_delay | 23 628 µm² | 1082 fF | one capacitor array per side with dummies, the sides mirrored about a central substrate tie, switches between array and centre |
+| fultap_dac | 15 711 µm² | 1664 fF | 31 units and two dummies in one common-centroid row, the 132 µm rppd as four pieces, sign switches and code logic below a metal-3 channel |
 
 ![fultap_delay](doc/fultap_delay_layout.png)
 
