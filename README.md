@@ -47,8 +47,8 @@ netlist is schematic. Figures at every corner are given as tt / ss_cold / ff_hot
 | sum_pm_cm | ≥ 45 deg | 97.3 / 104.6 / 93.1 deg | stability | met |
 | startup_time | ≤ 5 µs | 0.89 / 0.93 / 0.85 µs, least DAC tail Vsd 0.41 / 0.30 / 0.51 V | startup, whole macro less the phase generator, from a supply ramp | met |
 | model_gain | ≤ 0.2 dB | no bench yet | | open |
-| model_cancel | ≥ 25 dB | 40.1 (tt run of an earlier revision with two-frame windows) / 39.2 / 37.8 dB, worst of channels A and B, 0.25 to 10 MHz | model: the model on a same-corner one-tap characterisation | met |
-| model_cancel_20mhz (stretch) | ≥ 30 dB | 40.1 / 39.2 / 37.8 dB, 0.25 to 20 MHz | model | met (gates nothing) |
+| model_cancel | ≥ 25 dB | 39.1 / 39.2 / 37.8 dB, worst of channels A and B, 0.25 to 10 MHz | model: the model on a same-corner one-tap characterisation | met |
+| model_cancel_20mhz (stretch) | ≥ 30 dB | 39.1 / 39.2 / 37.8 dB, 0.25 to 20 MHz | model | met (gates nothing) |
 | trim_range_up, trim_range_down (own rows) | ≥ 10 % | +13.1 % and -13.3 % at ss_cold | trimrange, one tap, extracted tap | met |
 | trim_carry_dnl (own row) | ≤ 0.5 step | 0.05 step at ss_cold | trimcarry, one tap, extracted tap | met |
 | cell_trim_range (drawn tap's row) | ≥ 10 % | 11.27 to 11.54 %, least at ff_hot | tapcell, extracted delay cell and DAC alone | met |
@@ -70,7 +70,7 @@ script and met (delay error 0.136 ns at ff, 1.08 V, 85 °C and 0.168 ns at ss, 1
 1.32 V, 85 °C with wcs passives) but were stopped before it wrote its record, so the table lacks them; the delay
 bench at ss with bcs passives and at ff with wcs passives has not been run.
 
-The run of fultap.toml took about 95 minutes on eight cores, and the bar of 360 core-minutes with no run over
+The run of fultap.toml took 87 minutes on eight cores (5229 s for its rows), and the bar of 360 core-minutes with no run over
 25 minutes is not met. The table gives the wall time of each bench's runs on that machine, which other runs
 loaded beyond eight threads for part of the time, so it overstates their CPU by up to a half; the delay bench's
 own rusage at tt was 35 minutes.
