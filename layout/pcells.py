@@ -9,9 +9,12 @@ DEVICES.json maps a cell name to {"pcell": "nmos", "params": {"w": "1u", ...}}.
 Each device is written flat under its own name, one PCell at a time.
 """
 
+import atexit
 import json
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -26,6 +29,13 @@ def load_library():
             sys.path.insert(0, str(path))
     import pya
     if pya.Library.library_by_name(LIBRARY) is None:
+        # The kit writes each preprocessed PCell module to <temp>/<name>_pre.py
+        # and deletes it after loading, so two drawings at once (the layout
+        # faults build both cells side by side) delete each other's modules.
+        # Each run gets a temp folder of its own.
+        private = tempfile.mkdtemp(prefix="fultap-pcells-")
+        atexit.register(shutil.rmtree, private, True)
+        tempfile.tempdir = private
         import sg13g2_pycell_lib  # noqa: F401  registers the library
     return pya
 
