@@ -112,8 +112,9 @@ XMS4   SCTL  SCTL  VSSA VSSA sg13_lv_nmos w=10u  l=0.5u  ng=1  ad=2.9p  as=2.9p 
 XMS5   SUMP  NREF  VSSA VSSA sg13_lv_nmos w=132u l=1u    ng=12 ad=38.3p as=38.3p pd=264.6u ps=264.6u
 XMS6   SUMN  NREF  VSSA VSSA sg13_lv_nmos w=132u l=1u    ng=12 ad=38.3p as=38.3p pd=264.6u ps=264.6u
 
-* controlled sinks, 250 uA each, up to 500 uA when SUM is high
-XMS7   SUMP  SCTL  VSSA VSSA sg13_lv_nmos w=50u  l=0.5u  ng=5  ad=14.5p as=14.5p pd=100.6u ps=100.6u
-XMS8   SUMN  SCTL  VSSA VSSA sg13_lv_nmos w=50u  l=0.5u  ng=5  ad=14.5p as=14.5p pd=100.6u ps=100.6u
+* controlled sinks, 250 uA each, up to 500 uA when SUM is high. Same W/L as at L 0.5u, four times the area:
+* on the same mismatch draws their pair gave 9.2 mV of the 12.3 mV output offset sigma at L 0.5u
+XMS7   SUMP  SCTL  VSSA VSSA sg13_lv_nmos w=100u l=1u    ng=10 ad=29p   as=29p   pd=200.6u ps=200.6u
+XMS8   SUMN  SCTL  VSSA VSSA sg13_lv_nmos w=100u l=1u    ng=10 ad=29p   as=29p   pd=200.6u ps=200.6u
 
 .ends fultap_tia

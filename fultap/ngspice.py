@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -71,8 +72,11 @@ def _drop_subcircuits(lines, names):
     return kept
 
 
-def assemble(deck, folder, overrides=(), netlist=None, header=None, options=""):
-    """One runnable deck: title, corner header, signoff's cells, the bench, then overrides."""
+def assemble(deck, folder, overrides=(), netlist=None, header=None, options="", control=()):
+    """One runnable deck: title, corner header, signoff's cells, the bench, then overrides.
+
+    control lines go first in the deck's .control block, where the circuit is
+    already read but nothing has run."""
     env = environment() if netlist is None or header is None else {}
     header = header or env["SIGNOFF_HEADER"]
     netlist = netlist or env["SIGNOFF_NETLIST"]
@@ -93,6 +97,12 @@ def assemble(deck, folder, overrides=(), netlist=None, header=None, options=""):
         link.symlink_to(Path(match[1]).resolve())
         text = text.replace(match[0], f'sim_args=["./{link.name}"')
 
+    if control:
+        opening = re.search(r"(?im)^\.control\s*$", text)
+        if not opening:
+            raise SimulationError(f"{deck}: no .control block for {len(control)} control lines")
+        text = text[:opening.end()] + "\n" + "\n".join(control) + text[opening.end():]
+
     parameters = [f".param {name}={value}" for name, value in overrides]
     if options:
         parameters.append(f".option {options}")
@@ -103,14 +113,15 @@ def assemble(deck, folder, overrides=(), netlist=None, header=None, options=""):
 # Runs
 # ---------------------------------------------------------------------------
 
-def run(deck, folder, name, overrides=(), minutes=100, netlist=None, options=""):
+def run(deck, folder, name, overrides=(), minutes=100, netlist=None, options="", control=()):
     """Run deck in folder as NAME.sp; returns the log text. Raises on any failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / f"{name}.sp"
-    script.write_text(assemble(deck, folder, overrides, netlist=netlist, options=options))
+    script.write_text(assemble(deck, folder, overrides, netlist=netlist, options=options, control=control))
     log = folder / f"{name}.log"
     started = time.time()
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         result = subprocess.run(["ngspice", "-b", script.name], cwd=folder, capture_output=True, text=True,
                                 timeout=minutes * 60)
@@ -121,7 +132,9 @@ def run(deck, folder, name, overrides=(), minutes=100, netlist=None, options="")
     failures = [match[0].strip() for match in FAILURES.finditer(text) if not BENIGN.search(match[0])]
     if result.returncode or failures:
         raise SimulationError(f"{name}: ngspice failed ({'; '.join(failures[:3]) or 'exit ' + str(result.returncode)}); see {log}")
-    print(f"{name}: ngspice {time.time() - started:.0f} s")
+    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
+    print(f"{name}: ngspice {time.time() - started:.0f} s, CPU {cpu:.0f} s")
     return text
 
 

@@ -35,6 +35,20 @@ def test_missing_include_fails(tmp_path):
         ngspice.assemble(deck, tmp_path, netlist=netlist, header=netlist)
 
 
+def test_control_lines_open_the_control_block(tmp_path):
+    deck = write(tmp_path / "deck.sp", "TITLE\nR1 1 0 1k\n.control\nop\n.endc\n.end\n")
+    netlist = write(tmp_path / "cells.spice", ".subckt leaf a b\n.ends\n")
+    text = ngspice.assemble(deck, tmp_path, netlist=netlist, header=netlist, control=["alter r1 2k"])
+    assert ".control\nalter r1 2k\nop\n" in text
+
+
+def test_control_lines_without_a_control_block_fail(tmp_path):
+    deck = write(tmp_path / "deck.sp", "TITLE\nR1 1 0 1k\n.op\n.end\n")
+    netlist = write(tmp_path / "cells.spice", ".subckt leaf a b\n.ends\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.assemble(deck, tmp_path, netlist=netlist, header=netlist, control=["alter r1 2k"])
+
+
 def test_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ngspice.SimulationError):
