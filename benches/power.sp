@@ -8,7 +8,7 @@ FULTAP whole-macro power from both supplies
 
 * four taps active at mixed codes and delays
 .param code0a=9  code1a=26  code2a=-22  code3a=-2
-.param tstop = 140n
+.param tstop = 93.125n
 
 .tran 20p {tstop} 0 {tmax}
 
@@ -18,9 +18,10 @@ save i(vdda) i(vddd) v(vdda) v(vddd)
 optran 1 1 1 0 0 0
 run
 
-* average over 25 clock periods after the start-up transient
-meas tran analog_ma  avg i(vdda) from=61.875n to=140n
-meas tran digital_ma avg i(vddd) from=61.875n to=140n
+* average over two ring turns (10 clock periods) after the start-up transient;
+* at tt this read within 0.001 % of the average over 25 periods to 140 ns
+meas tran analog_ma  avg i(vdda) from=61.875n to=93.125n
+meas tran digital_ma avg i(vddd) from=61.875n to=93.125n
 let analog_mw  = -1000 * analog_ma  * v(vdda)[0]
 let digital_mw = -1000 * digital_ma * v(vddd)[0]
 echo "analog_mw = $&analog_mw"   > power.txt

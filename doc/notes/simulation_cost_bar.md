@@ -1,0 +1,70 @@
+# Sign-off CPU: three attempts at the bar of 360 core-minutes
+
+The bar is one sign-off run of every configuration within 360 ngspice core-minutes, planted faults included,
+with no run over 25 minutes and the extracted tap in place. It is not met, and the analysis below shows that the
+present benches cannot meet it at their settled cost per simulated nanosecond.
+
+## Attempts
+
+| Attempt | What changed | Measured |
+|---|---|---|
+| 1, first cut | one-tap deck for the tap benches, one shared window driver, KLU, xtrtol restored (macro step cost) | about 900 core-minutes before, 575 after (CI of the first cut, schematic) |
+| 2, repairs of the first cut's review | one scaled loading delay cell for three; a second trim run only where the procedure moves the code; three-frame windows for the tap characterisation and the canceller; trap | clean-clone run at 4db0f14, extracted tap: 550 minutes summed over the runs that finished, plus the model bench's three runs stopped at 30 minutes each, so at least 640; 87 minutes on eight cores |
+| 3, this revision | shorter windows and earlier starts studied on the waveforms of that run; the power bench's window measured; the canceller's off stage checked | see below; only the power bench's shorter run held its figure, saving about 7 of its 20 minutes |
+
+The settled gain of item 2 of the first cut's review needs chgtol 1e-16, which takes about 1.8 times the time
+points of the default (integration settings note), and the extracted wiring adds nodes. Attempt 2's savings were
+spent on that.
+
+## Attempt 3
+
+The 20 trim waveforms (trim 8, ss_cold) and the three delay waveforms of the 4db0f14 run were refitted with
+fultap.tone at other windows, without new simulation.
+
+| Change | Saving | Effect on the figure |
+|---|---|---|
+| trim window 15 periods instead of 20 | 15.6 ns of 127.5 ns a sample | full-scale gain moves up to 1.30 % |
+| trim window from 50 ns instead of 65 ns | 15 ns a sample | gain moves up to 0.21 % |
+| trim window 15 periods from 50 ns | 30.6 ns a sample | gain moves up to 1.06 % |
+| delay windows 15 periods instead of 20 | 78 ns a corner | delay error moves by +0.042, +0.060 and +0.077 ns at tt, ss_cold and ff_hot |
+
+A figure counts when it moves by less than 0.1 %, so none of these was taken. Most of the trim window's move comes
+from the fit's third-harmonic terms, which a 15-period window carries poorly: without them the 15- and 20-period
+gains differ by at most 0.14 %, but leaving them out moves the 20-period gain by up to 0.31 % (tone fit note).
+
+The power bench averaged the supply currents over 25 clock periods to 140 ns. A hand run of the same deck at tt
+with more averages (`signoff sim ... power --corner tt`, measures added in a scratch copy) gave 3.6176 mA summed
+over both supplies for 61.875 to 140 ns and 3.6176 mA for 61.875 to 93.125 ns, two ring turns (0.001 % apart);
+one ring turn read +0.035 % and windows from 40 or 47 ns -0.10 % and -0.13 %. The bench now stops at 93.125 ns,
+which saves 47 ns of the whole macro, about 7 minutes.
+
+The canceller's off stage reads what the bench channel was built to give: the channel at OUT computed from the
+tap's code-0 gain and the two paths was 0.37811, 0.37109 and 0.37825 against 0.37799, 0.37100 and 0.37804
+measured (0.03 %, 0.02 % and 0.06 %). Leaving the stage out would save 67 ns of the whole macro a corner (about
+9 minutes), but it is the canceller run's only proof that OUT carries the channel at all; without it a silent
+output would read as deep cancellation. It stays.
+
+## Why the bar is out of reach with these benches
+
+Counting only the runs that no rearrangement of the characterisations removes, at the cost per simulated ns of
+the 4db0f14 run (one-tap deck 2.6 CPU-seconds a ns in its least loaded trim sample, 331 s for 127.5 ns; whole
+macro 8.5, 1525 s for 178.75 ns), and the rest as that run measured them:
+
+| Runs | Simulated | Core-minutes |
+|---|---|---|
+| trim: 20 samples of 127.5 ns, one-tap | 2550 ns | 110 |
+| delay: three corners of 517.5 ns, one-tap | 1553 ns | 67 |
+| sfdr and its 0.20 V case: four of 265 ns, one-tap | 1060 ns | 46 |
+| canceller: three corners of 178.75 ns, whole macro | 536 ns | 76 |
+| trim range and carry, power (now 93 ns), start-up, stability | | 54 |
+| drawn tap (fultap_tap.toml) | | 24 |
+| sum | | 377 |
+
+That is over 360 before the cancel and model benches characterise the tap at any corner, which the 4db0f14 run
+did at 25 to 33 minutes each. Block runs for the model's parameters (the plan's budget) shorten those
+characterisations but do not touch this floor. Reaching the bar needs about half the CPU per simulated ns at the
+same settled accuracy, or fewer samples or corners, which the locked rows do not allow. The bar stays unmet with
+its best figure, at least 640 core-minutes, in the README.
+
+`python3 -m fultap.runtimes build/signoff/fultap/spec` prints each bench's runs and minutes from a sign-off run
+folder; the README's table of bench minutes comes from it.
