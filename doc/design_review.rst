@@ -136,7 +136,7 @@ the circuits through again and found the cases below. Status and covering runs a
      - high
      - One scaled loading delay cell for three in the one-tap bench; a second trim run only where the
        procedure moves the code; the first window at 65 ns instead of a longer settling.
-     - open: see the README for the CPU of each bench; the bar of 360 core-minutes and 25 minutes a run is not met, and the cancel bench, the longest run, waits for the model's block-level parameters
+     - unmet after three recorded attempts: at least 640 core-minutes in the clean-clone run at 4db0f14, and the runs that no rearrangement removes come to about 377 at the settled accuracy (CPU note in doc/notes); the power bench's run is now 93 ns instead of 140; see the README for the minutes of each bench
      - CPU of each bench and the CI time in the README
    * - C-2
      - The full-scale gain of one trim sample moved by 1.2 % between gear and trap and with a halved step,
@@ -186,14 +186,16 @@ the circuits through again and found the cases below. Status and covering runs a
      - medium
      - Quantified: the delay bench prints droop_db at every corner, and the cancel and model benches take each
        code's own gain and latency from a same-corner run, so the droop is inside their figures.
-     - quantified: the delay bench prints droop_db; at the crossings sf and fs at 1.08 V and -20 °C and ff at 1.32 V and -20 °C it was 0.035 to 0.041 dB (crossed-corner table); the figures of the sign-off corners are in the README
+     - quantified: the delay bench prints droop_db; at the seven crossings it was 0.028 to 0.115 dB, the most at ff with wcs passives, 1.32 V and 85 °C (crossed-corner table, all 24 runs on this revision's netlists); the figures of the sign-off corners are in the README
      - delay bench (droop_db); crossed-corner table
    * - C-9
      - Twenty ss_cold samples showed 13.4 mV standard deviation of output offset.
      - medium
-     - The fixed summing-node sinks, the largest term, run at L 1 µm; the trim bench prints each sample's
-       offset (doc/notes, output_offset_sinks).
-     - open: 11.6 mV standard deviation after the fix in the offset bench (operating point, 20 samples at ss_cold), and 12.6 mV in the trim bench's 20 transient samples of the clean-clone run; the parts found add up to 6.8 mV, and the rest is not found
+     - The split of the offset by block keeps every device's mismatch draw and sets the others back to nominal
+       with alter, so its parts add up; it found the controlled summing-node sinks the largest term, and they and
+       the fixed sinks run at L 1 µm with the same W/L; the trim bench prints each sample's offset (doc/notes,
+       output_offset_sinks).
+     - fixed: 8.9 mV standard deviation in the offset bench (operating point, 20 samples at ss_cold), from 12.3 mV on the same seeds, at a cost of the summing-node CM loop's margin (68.6 deg at worst); the trim bench's transient figure comes from the clean-clone run in the README
      - make offset; trim bench offset_mv
 
 3. Review of the revised plan
@@ -218,7 +220,7 @@ findings and their state follow.
      - high
      - The budget counts simulated nanoseconds at the measured cost and includes the faults; the bar is
        360 core-minutes with an aim of 240.
-     - open: see the README for the CPU of each bench; the bar of 360 core-minutes and 25 minutes a run is not met, and the cancel bench, the longest run, waits for the model's block-level parameters
+     - unmet after three recorded attempts: at least 640 core-minutes in the clean-clone run at 4db0f14, and the runs that no rearrangement removes come to about 377 at the settled accuracy (CPU note in doc/notes); the power bench's run is now 93 ns instead of 140; see the README for the minutes of each bench
      - CPU of each bench and the clean-clone CI time in the README
    * - R2-2
      - A 0.1 % convergence demand with a 1.2 % spread would have needed a quarter of the step and about

@@ -63,17 +63,17 @@ is 0.034 / 0.034 / 0.144 dB, the hold-node pole factor β is 0.226 / 0.259 / 0.2
 of 0.1 mV mean and 12.6 mV standard deviation (-24.3 to +22.0 mV). The gain droop at the crossed corners and the tail headroom at
 start-up are in doc/crossed_corners.rst and the review table.
 
-`make crossed` ran each block's shortest bench at seven crossings of supply, temperature and process: 19 of its 24
-runs were made and all met their rows (doc/crossed_corners.rst, on the netlists of their time, before Rf and the
-trim segments last changed). Of the five left, three were run afterwards on this revision's netlists by the same
-script and met (delay error 0.136 ns at ff, 1.08 V, 85 °C and 0.168 ns at ss, 1.32 V, -20 °C, sfdr 64.4 dB at ff,
-1.32 V, 85 °C with wcs passives) but were stopped before it wrote its record, so the table lacks them; the delay
-bench at ss with bcs passives and at ff with wcs passives has not been run.
+`make crossed` ran each block's shortest bench at seven crossings of supply, temperature and process, all 24 runs
+on this revision's netlists, and every run met its rows (doc/crossed_corners.rst): delay error 0.120 to 0.207 ns,
+sfdr 57.8 to 67.4 dB, start-up 0.85 to 0.93 µs, and the least phase margins 57.4 deg (differential), 87.0 deg
+(output CM) and 62.6 deg (summing-node CM). The gain droop from delay code 0 to 4 was 0.028 to 0.115 dB, the most
+at ff with wcs passives, 1.32 V and 85 °C. Nothing failed at a crossing.
 
-The run of fultap.toml took 87 minutes on eight cores (5229 s for its rows), and the bar of 360 core-minutes with no run over
-25 minutes is not met. The table gives the wall time of each bench's runs on that machine, which other runs
-loaded beyond eight threads for part of the time, so it overstates their CPU by up to a half; the delay bench's
-own rusage at tt was 35 minutes.
+The run of fultap.toml took 87 minutes on eight cores (5229 s for its rows), and the bar of 360 core-minutes with no
+run over 25 minutes is not met. The table gives the wall time of each bench's runs on that machine
+(`python3 -m fultap.runtimes` on its run folder), which other runs loaded beyond eight threads for part of the
+time, so it overstates their CPU by up to a half; the delay bench's own rusage at tt was 35 minutes. Command
+benches now print each ngspice run's CPU time beside its wall time.
 
 | Bench | Runs | Minutes, summed | Longest run |
 |---|---|---|---|
@@ -82,15 +82,22 @@ own rusage at tt was 35 minutes.
 | delay | 3 | 93 | 36 |
 | model | 3, stopped at the 30-minute default | 90 | 30 |
 | sfdr | 3 | 35 | 12 |
-| trimrange, trimcarry, sfdr_cm200 | 1 each at ss_cold | about 35 | about 16 |
-| power | 1 | 20 | 20 |
+| trimrange, trimcarry, sfdr_cm200 | 1 each at ss_cold | 44 | 16 |
+| power | 1 (140 ns then; 93 ns now) | 20 | 20 |
 | startup, stability | 3 each | 9 | 2 |
 | tapcell (fultap_tap.toml) | 3 | 24 | 8 |
 
+Three recorded attempts have not met the bar (doc/notes, 'Sign-off CPU: three attempts at the bar of 360
+core-minutes'): the runs that no rearrangement of
+the tap characterisations removes (20 trim samples, the delay, sfdr and canceller runs, the short benches and the
+drawn tap) already come to about 377 core-minutes at the settled accuracy, so the bar needs about half the CPU per
+simulated nanosecond. It stays unmet, with its best figure of at least 640 core-minutes from that run; shorter
+windows and earlier starts were measured and moved the gains and delays beyond what a settled figure may move.
+
 The cost per MOSFET per accepted step fell from 72 to 78 µs to about 37 to 62 µs with trap integration and KLU,
 but chgtol 1e-16 takes about 1.8 times the time points of the old settings, and the extracted wiring adds nodes.
-The cancel bench is the longest single run, because it characterises the tap and then runs the whole macro; the
-real-number model of the next revision takes its parameters from block runs instead, which the budget counts on.
+The cancel bench is the longest single run, because it characterises the tap and then runs the whole macro; block
+runs for the real-number model's parameters would shorten it and the model bench, but not below the floor above.
 
 ## 2. Design summary
 
