@@ -46,7 +46,7 @@ the covering part is listed in the sign-off's pending list.
      - high
      - Summing-node CM loop drives the sinks; CMFB on the second-stage loads; start-up judged against a forced
        start, and no figure below half of it.
-     - met on the schematic: sum_pm_cm 84.7 to 92.8 deg, and SUM released from 0.9 V returns to VOCM at every corner
+     - met on the schematic: sum_pm_cm 68.6 to 77.0 deg in the clean-clone run at 031d31b, after the controlled sinks were lengthened (C-9), and SUM released from 0.9 V returns to VOCM at every corner
      - sum_pm_cm (stability bench); startup bench from a ramp and from SUM forced to 0.9 V
    * - DR-4
      - A trim that adds capacitance to the hold node gives an uneven law and only -10.0 % of range.
@@ -136,7 +136,7 @@ the circuits through again and found the cases below. Status and covering runs a
      - high
      - One scaled loading delay cell for three in the one-tap bench; a second trim run only where the
        procedure moves the code; the first window at 65 ns instead of a longer settling.
-     - unmet after three recorded attempts: at least 640 core-minutes in the clean-clone run at 4db0f14, and the runs that no rearrangement removes come to about 377 at the settled accuracy (CPU note in doc/notes); the power bench's run is now 93 ns instead of 140; see the README for the minutes of each bench
+     - unmet after three recorded attempts: 527 core-minutes in the clean-clone run at 031d31b, with the cancel runs at 43 to 49 minutes, and the runs that no rearrangement removes come to about 377 at the settled accuracy (CPU note in doc/notes); see the README for the minutes of each bench
      - CPU of each bench and the CI time in the README
    * - C-2
      - The full-scale gain of one trim sample moved by 1.2 % between gear and trap and with a halved step,
@@ -167,13 +167,13 @@ the circuits through again and found the cases below. Status and covering runs a
        ramp could not show.
      - medium
      - The bench runs bias, TIA, clocking, the four delay cells and four real DACs at code 0 from a supply ramp with the clock held and reset asserted; the ideal-tail stress stays as an added case.
-     - met: start-up in 0.89, 0.93 and 0.85 µs at tt, ss_cold and ff_hot with the least DAC tail at 0.41, 0.30 and 0.51 V of Vsd (startup bench, extracted delay cells and DACs)
+     - met: start-up in 0.89, 0.93 and 0.85 µs at tt, ss_cold and ff_hot with the least DAC tail at 0.42, 0.30 and 0.51 V of Vsd (startup bench, extracted delay cells and DACs, clean-clone run at 031d31b)
      - startup bench at every corner
    * - C-6
      - The stability bench fed the TIA from an ideal 10 µA and an ideal VOCM.
      - low
      - IBT, VOCM, VCM and the DAC references come from fultap_bias.
-     - met: pm_dm 63.5, 63.0 and 62.9 deg, pm_cm 89 deg or more, at tt, ss_cold and ff_hot (stability bench, extracted DACs)
+     - met: pm_dm 63.8, 63.3 and 63.7 deg, pm_cm 90 deg or more and the summing-node CM loop 68.6 deg or more, at tt, ss_cold and ff_hot (stability bench, extracted DACs, clean-clone run at 031d31b)
      - stability bench at every corner
    * - C-7
      - Four rows of this table (DR-10 to DR-13) carried the status of DR-1.
@@ -220,7 +220,7 @@ findings and their state follow.
      - high
      - The budget counts simulated nanoseconds at the measured cost and includes the faults; the bar is
        360 core-minutes with an aim of 240.
-     - unmet after three recorded attempts: at least 640 core-minutes in the clean-clone run at 4db0f14, and the runs that no rearrangement removes come to about 377 at the settled accuracy (CPU note in doc/notes); the power bench's run is now 93 ns instead of 140; see the README for the minutes of each bench
+     - unmet after three recorded attempts: 527 core-minutes in the clean-clone run at 031d31b, with the cancel runs at 43 to 49 minutes, and the runs that no rearrangement removes come to about 377 at the settled accuracy (CPU note in doc/notes); see the README for the minutes of each bench
      - CPU of each bench and the clean-clone CI time in the README
    * - R2-2
      - A 0.1 % convergence demand with a 1.2 % spread would have needed a quarter of the step and about

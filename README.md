@@ -24,44 +24,43 @@ the tap codes for a channel by least squares, and a Python production procedure 
 ## 1. Results
 
 The table lists each row of the sign-off with its limit and the figures of one run of `bash .ci/run` on a clean
-clone with an empty HOME, of the revision before the model and trim-range benches were given more than the
-default 30 minutes. In that run the model bench's three runs passed 30 minutes on the loaded machine and were
-stopped, so the sign-off of fultap.toml ended SIGNOFF FAIL there and fultap_tap.toml was then run by hand in the
-same clone (SIGNOFF PASS). The model figures below come from `signoff sim` runs of the model bench, at each corner,
-on the same netlists. A whole clean-clone run of this revision has not been made. The delay cell and the DAC are simulated from their
-extracted layouts (capacitance only) in every bench that holds them, and the bias, TIA, clock buffer and switch
-drivers from their schematics; signoff's own table calls such a row "met on the schematic" because part of its
-netlist is schematic. Figures at every corner are given as tt / ss_cold / ff_hot.
+clone with an empty HOME, of revision 031d31b, which differs from this one only in the README, the CPU note, the review table and the
+wording of one row of signoff/pending. That run passed
+its tests (123 passed, 2 xfailed), ended SIGNOFF OPEN on fultap.toml with only the rows of signoff/pending open,
+and SIGNOFF PASS on fultap_tap.toml; it took 80 minutes on eight cores with nothing else running. The delay cell
+and the DAC are simulated from their extracted layouts (capacitance only) in every bench that holds them, and the
+bias, TIA, clock buffer and switch drivers from their schematics; signoff's own table calls such a row "met on the
+schematic" because part of its netlist is schematic. Figures at every corner are given as tt / ss_cold / ff_hot.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
-| delay_error | ≤ 0.3 ns | 0.159 / 0.202 / 0.160 ns | delay, one tap, extracted tap | met |
-| trim_yield | ≥ 0.95 | 1.00: 20 of 20 samples within 2 %, gain at trim 8 from 0.989 to 1.011, codes 7 to 9 picked | trim, one tap, extracted tap, 20 samples at ss_cold | met |
-| sfdr | ≥ 50 dB | 66.6 / 61.5 / 62.6 dB | sfdr, one tap, extracted tap | met |
-| sfdr_tx_cm_high (own row) | ≥ 50 dB | 60.7 dB at ss_cold, TX CM 0.20 V | sfdr_cm200, one tap, extracted tap | met |
-| cancel_typ | ≥ 20 dB | 37.7 dB at tt (0.378 V/V off, 0.0049 V/V on) | cancel, whole macro, extracted taps, codes from the model | met |
-| cancel_corners | ≥ 15 dB | 37.7 / 31.0 / 36.2 dB | cancel, whole macro, extracted taps | met |
-| power | ≤ 7 mW | 5.44 mW at tt (1.10 mW of it the OpenSTA estimate of the phase generator) | power, whole macro, extracted taps | met |
-| tia_pm_dm | ≥ 45 deg | 63.5 / 63.0 / 62.9 deg | stability, bias block and four extracted DACs | met |
-| tia_pm_cm | ≥ 45 deg | 93.2 / 98.7 / 89.2 deg | stability | met |
-| sum_pm_cm | ≥ 45 deg | 97.3 / 104.6 / 93.1 deg | stability | met |
-| startup_time | ≤ 5 µs | 0.89 / 0.93 / 0.85 µs, least DAC tail Vsd 0.41 / 0.30 / 0.51 V | startup, whole macro less the phase generator, from a supply ramp | met |
+| delay_error | ≤ 0.3 ns | 0.142 / 0.219 / 0.161 ns | delay, one tap, extracted tap | met |
+| trim_yield | ≥ 0.95 | 1.00: 20 of 20 samples within 2 % (-0.67 to +0.57 %), gain at trim 8 from 0.989 to 1.011, codes 7 to 9 picked | trim, one tap, extracted tap, 20 samples at ss_cold | met |
+| sfdr | ≥ 50 dB | 65.2 / 61.1 / 61.8 dB | sfdr, one tap, extracted tap | met |
+| sfdr_tx_cm_high (own row) | ≥ 50 dB | 60.4 dB at ss_cold, TX CM 0.20 V | sfdr_cm200, one tap, extracted tap | met |
+| cancel_typ | ≥ 20 dB | 38.3 dB at tt (0.378 V/V off, 0.0046 V/V on) | cancel, whole macro, extracted taps, codes from the model | met |
+| cancel_corners | ≥ 15 dB | 38.3 / 33.9 / 36.0 dB | cancel, whole macro, extracted taps | met |
+| power | ≤ 7 mW | 5.49 mW at tt (1.10 mW of it the OpenSTA estimate of the phase generator) | power, whole macro, extracted taps | met |
+| tia_pm_dm | ≥ 45 deg | 63.8 / 63.3 / 63.7 deg | stability, bias block and four extracted DACs | met |
+| tia_pm_cm | ≥ 45 deg | 95.4 / 102.6 / 90.3 deg | stability | met |
+| sum_pm_cm | ≥ 45 deg | 70.9 / 68.6 / 77.0 deg | stability | met |
+| startup_time | ≤ 5 µs | 0.89 / 0.93 / 0.85 µs, least DAC tail Vsd 0.42 / 0.30 / 0.51 V | startup, whole macro less the phase generator, from a supply ramp | met |
 | model_gain | ≤ 0.2 dB | no bench yet | | open |
-| model_cancel | ≥ 25 dB | 39.1 / 39.2 / 37.8 dB, worst of channels A and B, 0.25 to 10 MHz | model: the model on a same-corner one-tap characterisation | met |
-| model_cancel_20mhz (stretch) | ≥ 30 dB | 39.1 / 39.2 / 37.8 dB, 0.25 to 20 MHz | model | met (gates nothing) |
-| trim_range_up, trim_range_down (own rows) | ≥ 10 % | +13.1 % and -13.3 % at ss_cold | trimrange, one tap, extracted tap | met |
-| trim_carry_dnl (own row) | ≤ 0.5 step | 0.05 step at ss_cold | trimcarry, one tap, extracted tap | met |
+| model_cancel | ≥ 25 dB | 41.8 / 40.6 / 38.7 dB, worst of channels A and B, 0.25 to 10 MHz | model: the model on a same-corner one-tap characterisation | met |
+| model_cancel_20mhz (stretch) | ≥ 30 dB | 41.8 / 40.4 / 38.7 dB, 0.25 to 20 MHz | model | met (gates nothing) |
+| trim_range_up, trim_range_down (own rows) | ≥ 10 % | +13.2 % and -13.3 % at ss_cold | trimrange, one tap, extracted tap | met |
+| trim_carry_dnl (own row) | ≤ 0.5 step | 0.04 step at ss_cold | trimcarry, one tap, extracted tap | met |
 | cell_trim_range (drawn tap's row) | ≥ 10 % | 11.27 to 11.54 %, least at ff_hot | tapcell, extracted delay cell and DAC alone | met |
-| drc, lvs (drawn tap) | zero errors, match | no DRC error, LVS match (150 and 260 devices), SIGNOFF PASS of fultap_tap | fultap_tap configuration | met |
+| drc, lvs (drawn tap) | zero errors, match | no DRC error, LVS match, SIGNOFF PASS of fultap_tap | fultap_tap configuration | met |
 | logic_bench, logic_reset, flow_* | | no bench or flow yet | | open |
 
 The open rows and the parts not built yet stand in signoff/pending, which CI prints. The planted faults are
 caught: miller_cap_slip by tia_pm_dm, delay_layout_slip and dac_layout_slip by LVS of their cells.
 
-Further figures of the same run: the tap's delay at code 0 is 7.24 / 8.58 / 6.41 ns, the gain droop from delay code 0 to 4
-is 0.034 / 0.034 / 0.144 dB, the hold-node pole factor β is 0.226 / 0.259 / 0.232, and the twenty trim samples read a differential output offset
-of 0.1 mV mean and 12.6 mV standard deviation (-24.3 to +22.0 mV). The gain droop at the crossed corners and the tail headroom at
-start-up are in doc/crossed_corners.rst and the review table.
+Further figures of the same run: the tap's delay at code 0 is 7.25 / 8.61 / 6.46 ns, the gain droop from delay
+code 0 to 4 is 0.032 / 0.037 / 0.143 dB, the hold-node pole factor β is 0.226 / 0.258 / 0.232, and the twenty trim
+samples read a differential output offset of 0.6 mV mean and 9.2 mV standard deviation (-17.9 to +14.3 mV); two of
+them moved the trim code and took a second run. The offset bench's split of the offset by block is in doc/notes.
 
 `make crossed` ran each block's shortest bench at seven crossings of supply, temperature and process, all 24 runs
 on this revision's netlists, and every run met its rows (doc/crossed_corners.rst): delay error 0.120 to 0.207 ns,
@@ -69,30 +68,33 @@ sfdr 57.8 to 67.4 dB, start-up 0.85 to 0.93 µs, and the least phase margins 57.
 (output CM) and 62.6 deg (summing-node CM). The gain droop from delay code 0 to 4 was 0.028 to 0.115 dB, the most
 at ff with wcs passives, 1.32 V and 85 °C. Nothing failed at a crossing.
 
-The run of fultap.toml took 87 minutes on eight cores (5229 s for its rows), and the bar of 360 core-minutes with no
-run over 25 minutes is not met. The table gives the wall time of each bench's runs on that machine
-(`python3 -m fultap.runtimes` on its run folder), which other runs loaded beyond eight threads for part of the
-time, so it overstates their CPU by up to a half; the delay bench's own rusage at tt was 35 minutes. Command
-benches now print each ngspice run's CPU time beside its wall time.
+The run of fultap.toml took 72 minutes of its 80 on eight cores (4334 s for its rows), and the bar of 360
+core-minutes with no run over 25 minutes is not met. The table gives each bench's minutes in that run from its run
+folders (`python3 -m fultap.runtimes build/signoff/fultap/spec`); each run is one ngspice thread and the machine ran
+nothing else, so they are also its CPU minutes, though eight runs at once share the memory bandwidth (the cancel
+bench's characterisation took 1200 s here against 1890 s in a run that other work loaded).
 
 | Bench | Runs | Minutes, summed | Longest run |
 |---|---|---|---|
-| trim | 20 (every sample kept the one run) | 180 | 18 |
-| cancel | 3 | 170 | 59 |
-| delay | 3 | 93 | 36 |
-| model | 3, stopped at the 30-minute default | 90 | 30 |
-| sfdr | 3 | 35 | 12 |
-| trimrange, trimcarry, sfdr_cm200 | 1 each at ss_cold | 44 | 16 |
-| power | 1 (140 ns then; 93 ns now) | 20 | 20 |
+| trim | 20 (two samples took a second run) | 147 | 14 |
+| cancel | 3 | 138 | 49 |
+| delay | 3 | 69 | 24 |
+| model | 3 | 60 | 21 |
+| sfdr | 3 | 34 | 12 |
+| trimrange, trimcarry, sfdr_cm200 | 1 each at ss_cold | 45 | 16 |
+| power | 1 | 13 | 13 |
 | startup, stability | 3 each | 9 | 2 |
-| tapcell (fultap_tap.toml) | 3 | 24 | 8 |
+| faults of fultap.toml (tia_pm_dm at three corners) | 3 | under 1 | under 1 |
+| tapcell and layout checks (fultap_tap.toml) | 3 | 11 | 4 |
+| all | | about 527 | 49 |
 
 Three recorded attempts have not met the bar (doc/notes, 'Sign-off CPU: three attempts at the bar of 360
-core-minutes'): the runs that no rearrangement of
-the tap characterisations removes (20 trim samples, the delay, sfdr and canceller runs, the short benches and the
-drawn tap) already come to about 377 core-minutes at the settled accuracy, so the bar needs about half the CPU per
-simulated nanosecond. It stays unmet, with its best figure of at least 640 core-minutes from that run; shorter
-windows and earlier starts were measured and moved the gains and delays beyond what a settled figure may move.
+core-minutes'): the runs that no rearrangement of the tap characterisations removes (20 trim samples, the delay,
+sfdr and canceller runs, the short benches and the drawn tap) already come to about 377 core-minutes at the
+settled accuracy, so the bar needs about half the CPU per simulated nanosecond. It stays unmet, with its best
+figure of 527 core-minutes from this run, and only the cancel bench's runs pass 25 minutes; shorter windows and
+earlier starts were measured and moved the gains and delays beyond what a settled figure may move. Command
+benches print each ngspice run's CPU time beside its wall time.
 
 The cost per MOSFET per accepted step fell from 72 to 78 µs to about 37 to 62 µs with trap integration and KLU,
 but chgtol 1e-16 takes about 1.8 times the time points of the old settings, and the extracted wiring adds nodes.

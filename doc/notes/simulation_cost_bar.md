@@ -10,7 +10,7 @@ present benches cannot meet it at their settled cost per simulated nanosecond.
 |---|---|---|
 | 1, first cut | one-tap deck for the tap benches, one shared window driver, KLU, xtrtol restored (macro step cost) | about 900 core-minutes before, 575 after (CI of the first cut, schematic) |
 | 2, repairs of the first cut's review | one scaled loading delay cell for three; a second trim run only where the procedure moves the code; three-frame windows for the tap characterisation and the canceller; trap | clean-clone run at 4db0f14, extracted tap: 550 minutes summed over the runs that finished, plus the model bench's three runs stopped at 30 minutes each, so at least 640; 87 minutes on eight cores |
-| 3, this revision | shorter windows and earlier starts studied on the waveforms of that run; the power bench's window measured; the canceller's off stage checked | see below; only the power bench's shorter run held its figure, saving about 7 of its 20 minutes |
+| 3, this revision | shorter windows and earlier starts studied on the waveforms of that run; the power bench's window measured; the canceller's off stage checked | only the power bench's shorter run held its figure, saving about 7 of its 20 minutes; clean-clone run at 031d31b with nothing else on the machine: 527 core-minutes, 80 minutes on eight cores, the cancel runs 43 to 49 minutes and every other run under 25 |
 
 The settled gain of item 2 of the first cut's review needs chgtol 1e-16, which takes about 1.8 times the time
 points of the default (integration settings note), and the extracted wiring adds nodes. Attempt 2's savings were
@@ -64,7 +64,9 @@ That is over 360 before the cancel and model benches characterise the tap at any
 did at 25 to 33 minutes each. Block runs for the model's parameters (the plan's budget) shorten those
 characterisations but do not touch this floor. Reaching the bar needs about half the CPU per simulated ns at the
 same settled accuracy, or fewer samples or corners, which the locked rows do not allow. The bar stays unmet with
-its best figure, at least 640 core-minutes, in the README.
+its best figure, 527 core-minutes from the run at 031d31b, in the README. Most of the fall from the 4db0f14 run
+came from running alone: that run shared the machine with other work, and its cancel characterisation took 1890 s
+against 1200 s here.
 
 `python3 -m fultap.runtimes build/signoff/fultap/spec` prints each bench's runs and minutes from a sign-off run
 folder; the README's table of bench minutes comes from it.
