@@ -108,7 +108,7 @@ XMS3   SDMP  SDMP  VSSA VSSA sg13_lv_nmos w=10u  l=0.5u  ng=1  ad=2.9p  as=2.9p 
 XMS4   SCTL  SCTL  VSSA VSSA sg13_lv_nmos w=10u  l=0.5u  ng=1  ad=2.9p  as=2.9p  pd=20.6u  ps=20.6u
 
 * fixed sinks, 370 uA of the 620 uA the four DACs return per side; XMPN runs 20 % over at its low drain.
-* Their mismatch was the largest term of the output offset at L 0.5u, so L is 1u; the gate is DC only.
+* L 1u for matching (3.3 mV of the output offset sigma at L 1u, on the same draws); the gate is DC only.
 XMS5   SUMP  NREF  VSSA VSSA sg13_lv_nmos w=132u l=1u    ng=12 ad=38.3p as=38.3p pd=264.6u ps=264.6u
 XMS6   SUMN  NREF  VSSA VSSA sg13_lv_nmos w=132u l=1u    ng=12 ad=38.3p as=38.3p pd=264.6u ps=264.6u
 
