@@ -24,8 +24,8 @@ the tap codes for a channel by least squares, and a Python production procedure 
 ## 1. Results
 
 The table lists each row of the sign-off with its limit and the figures of one run of `bash .ci/run` on a clean
-clone with an empty HOME, of revision 031d31b, which differs from this one only in the README, the CPU note, the review table and the
-wording of one row of signoff/pending. That run passed
+clone with an empty HOME, of revision 031d31b, which differs from this one only in the README, the CPU note, the review table, the
+wording of one row of signoff/pending and one comment line in the TIA netlist. That run passed
 its tests (123 passed, 2 xfailed), ended SIGNOFF OPEN on fultap.toml with only the rows of signoff/pending open,
 and SIGNOFF PASS on fultap_tap.toml; it took 80 minutes on eight cores with nothing else running. The delay cell
 and the DAC are simulated from their extracted layouts (capacitance only) in every bench that holds them, and the
