@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl model tables layout layout-plots canceller sfdr-long convergence offset windows trim-law crossed test check clean
+.PHONY: all deps rtl model tables layout layout-plots canceller sfdr-long convergence offset windows trim-law crossed model-records logic flow noise test check clean
 
 all: rtl model
 
@@ -27,11 +27,18 @@ build/rtl/fultap_phase.vvp: rtl/fultap_phase.sv rtl/fultap_phase_cosim.sv
 
 rtl: build/rtl/fultap_phase.vvp
 
-build/model/fultap_model.vvp: model/fultap_model.sv model/fultap_model_run.sv
+MODEL_SOURCES := rtl/fultap_phase.sv model/fultap_delay_model.sv model/fultap_dac_model.sv \
+                 model/fultap_tia_model.sv model/fultap_canceller_model.sv model/fultap_model_bench.sv
+
+build/model/fultap_model.vvp: $(MODEL_SOURCES)
 	mkdir -p build/model
 	iverilog -g2012 -o $@ $^
 
-model: build/model/fultap_model.vvp
+build/model/fultap_pick.vvp: model/fultap_pick.sv model/fultap_pick_run.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+model: build/model/fultap_model.vvp build/model/fultap_pick.vvp
 
 tables:
 	$(PYTHON) tables/make_tables.py
@@ -80,6 +87,34 @@ windows: deps all
 # each block's shortest bench at the crossed corners, into doc/crossed_corners.rst
 crossed: deps all layout
 	$(PYTHON) corners/crossed.py
+
+# the real-number model's long records: trim law, DAC transfer, cancellation
+model-records: deps all layout
+	signoff sim signoff/fultap.toml model_records --corner tt,ss_cold,ff_hot -j 3 --out build/records/model
+
+# summing-node noise estimate from .noise at tt, ss_cold and ff_hot
+noise: deps layout
+	signoff sim signoff/fultap.toml stability --corner tt,ss_cold,ff_hot -j 2 --out build/records/noise/headers
+	@for corner in tt ss_cold ff_hot; do \
+	    folder=build/records/noise/$$corner; mkdir -p $$folder; \
+	    grep -E '^\.(lib|temp|param vddd?=)' build/records/noise/headers/spec/stability/$$corner/run.sp \
+	        | awk '!seen[$$0]++' > $$folder/corner.sp; \
+	    (cd $$folder && PDK_ROOT=$${PDK_ROOT:-/opt/pdk} PDK=ihp-sg13g2 \
+	        SPICE_USERINIT_DIR=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice \
+	        ngspice -b $(CURDIR)/benches/noise.sp > noise.log 2>&1) \
+	        || { echo "noise $$corner: ngspice failed, see $$folder/noise.log"; exit 1; }; \
+	    if grep -q 'Using KLU' $$folder/noise.log; then echo "noise $$corner: ran on KLU"; exit 1; fi; \
+	    grep -q '^code0 added_rms_20mhz_na' $$folder/noise.log || { echo "noise $$corner: no figures"; exit 1; }; \
+	    sed -n "s/^code/$$corner code/p" $$folder/noise.log; \
+	done
+
+# phase generator through the stock flow, timed at the slow and fast corners
+flow: deps
+	$(PYTHON) -m fultap.flow
+
+# phase generator testbench and reset test, as the logic bench runs them
+logic: rtl
+	SIGNOFF_DIR=build/logic $(PYTHON) -m fultap.logic
 
 # trim law of the production procedure, from the trim benches at ss_cold
 trim-law: deps all layout

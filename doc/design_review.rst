@@ -234,17 +234,17 @@ findings and their state follow.
      - Ten or more stages of the model's agreement bench would need about 49 minutes in one run.
      - medium
      - Nine stages: codes 0 to 4 at full scale, one smaller weight of each sign, trims 0 and 15.
-     - not built
-     - model_gain bench (not built)
+     - built as two one-tap runs (five delay stages, then the weights +13 and -21 and trims 0 and 15 at delay code 2), because one run of nine stages would pass the 25-minute cap as well; with block runs of about 13 minutes the bench takes about 50 minutes a corner, over the cap (sim_cpu in the pending list); worst error 0.090 / 0.103 / 0.118 dB at tt / ss_cold / ff_hot in the development runs (doc/notes, model_gain_agreement)
+     - model_gain bench at every corner
    * - R2-4
      - An UPDATE strobe races its synchronised data and can load a TRIM of 0000 for 0111 to 1000.
      - medium
      - No UPDATE strobe; CODE and TRIM are static, DSEL is synchronised and taken once per ring turn.
-     - not built
-     - logic bench (not built)
+     - fixed: the logic bench changes DSEL between every pair of codes 0 to 7 on every tap, at each of the five ring phases and in both clock halves (560 changes), and counts no change taken before the next ring turn and no sample skipped or repeated beyond the code step; logic.failures 0 in the logic bench's run
+     - logic bench (logic_bench row); doc/notes, logic_bench
    * - R2-5
      - Taps with different delay codes share no frame boundary, so a TRIM change reaches held paths.
      - medium
      - TRIM is a static production setting; a later adaptive mode loads each tap in its own gap.
-     - not built
-     - datasheet (not built)
+     - fixed: the datasheet (section 6) states that TRIM is a static production setting, that CODE and TRIM stay static while the canceller runs, and that a DSEL change takes effect at the next ring turn, which the logic bench checks
+     - datasheet section 6; logic bench

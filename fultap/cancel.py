@@ -1,12 +1,12 @@
 # ===========================================================================
-# cancel.py    Cancel bench: characterise, pick codes, run the canceller
+# cancel.py    Cancel bench: model codes on the transistor canceller
 # ===========================================================================
 
 import cmath
 import math
 from pathlib import Path
 
-from fultap import model, ngspice, schedule, tapchar, tone
+from fultap import blocks, model, model_bench, model_run, ngspice, schedule, tone
 
 TONE_HZ = 5e6
 FULL_SCALE = 31
@@ -19,12 +19,6 @@ PLAN = schedule.plan(["code"], schedule.SHORT_WINDOW)
 # ---------------------------------------------------------------------------
 # Summing-node transimpedance
 # ---------------------------------------------------------------------------
-
-def transimpedance(folder):
-    """OUT over the differential current of the channel's injection at 5 MHz."""
-    ngspice.run("benches/tia_ac.sp", folder, "tia_ac")
-    return read_transimpedance(Path(folder) / "tia_ac.txt", TONE_HZ)
-
 
 def read_transimpedance(path, frequency):
     frequency_column, real, imaginary = tone.read_complex(path)
@@ -41,10 +35,9 @@ def read_transimpedance(path, frequency):
 # Channel and codes
 # ---------------------------------------------------------------------------
 
-def channel_settings(channel, taps, z):
+def channel_settings(channel, full_scale, latency_ns, z):
     """Injection transconductance and line delay for each path, so that at OUT
     each path is gain x G_FS, delayed by its delay after the code-0 latency."""
-    full_scale, latency_ns = taps[0]
     settings = []
     for number, (gain, delay_ns) in enumerate(channel, 1):
         line_ns = latency_ns + delay_ns + cmath.phase(z) / (2 * math.pi * TONE_HZ) * 1e9
@@ -82,22 +75,25 @@ def main():
     env = ngspice.environment()
     folder = Path(env["SIGNOFF_DIR"])
 
-    taps = tapchar.characterise(folder, schedule.SHORT_WINDOW)
-    for code, (gain, delay_ns) in enumerate(taps):
-        print(f"tap_gain_code{code} = {gain:.5f}")
-        print(f"tap_latency_code{code}_ns = {delay_ns:.4f}")
-
-    z = transimpedance(folder)
-    print(f"channel_z_ohm = {abs(z):.2f}")
-    print(f"channel_z_deg = {math.degrees(cmath.phase(z)):.3f}")
-
-    picked = model.pick(folder / "model", taps, model.CHANNEL_A)
+    # the model's own tap responses set the channel and pick the codes
+    found, parameters, responses = model_bench.prepare(folder)
+    print("\n".join(blocks.report(found)))
+    gain_fs, latency_ns = model.full_scale(responses)
+    print(f"model_gain_fs = {gain_fs:.5f}")
+    print(f"model_latency_code0_ns = {latency_ns:.4f}")
+    picked, cancelled = model_bench.run_channel(folder / "model", found, parameters, responses, model.CHANNEL_A, 10)
     for tap, (delay, code) in enumerate(zip(picked.delay_codes, picked.weight_codes)):
         print(f"tap{tap}_dsel = {delay}")
         print(f"tap{tap}_code = {code}")
-    print(f"model_cancel_5mhz_db = {picked.figures['cancel_5mhz_db']:.2f}")
+    index = int(abs(model.GRID_MHZ - TONE_HZ / 1e6).argmin())
+    print(f"model_cancel_5mhz_db = {cancelled[index]:.2f}")
 
-    overrides = code_settings(picked) + channel_settings(model.CHANNEL_A, taps, z)
+    # the transistor TIA's transimpedance from the block run places the channel at OUT
+    z = read_transimpedance(folder / "tia_ac.txt", TONE_HZ)
+    print(f"channel_z_ohm = {abs(z):.2f}")
+    print(f"channel_z_deg = {math.degrees(cmath.phase(z)):.3f}")
+
+    overrides = code_settings(picked) + channel_settings(model.CHANNEL_A, gain_fs, latency_ns, z)
     ngspice.run("benches/canceller.sp", folder, "canceller", overrides)
     off, on = cancellation(folder / "canceller.txt")
     print(f"off_gain = {abs(off):.5f}")
@@ -106,4 +102,4 @@ def main():
 
 
 if __name__ == "__main__":
-    ngspice.command_main(main, "cancel", tone.MeasureError, model.ModelError, ValueError)
+    ngspice.command_main(main, "cancel", tone.MeasureError, blocks.BlockError, model_run.ModelError, ValueError)

@@ -1,23 +1,37 @@
 # ===========================================================================
-# model.py    Runs the real-number canceller model under Icarus
+# model.py    Tap responses, code picking and cancellation on the model
 # ===========================================================================
 
+import cmath
+import math
 import os
 import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
+from fultap import model_run
+
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "model/fultap_model.sv", ROOT / "model/fultap_model_run.sv"]
+PICKER = [ROOT / "model/fultap_pick.sv", ROOT / "model/fultap_pick_run.sv"]
+ModelError = model_run.ModelError
 
 # bench channels: (gain in full-scale units, delay after the code-0 latency in ns)
 CHANNEL_A = ((0.80, 1.4), (-0.45, 7.9))
 CHANNEL_B = ((0.60, 4.4), (0.30, 10.9))
 
+FULL_SCALE = 31
+DELAYS = 5
+TONE_MHZ = 5.0
+GRID_MHZ = np.arange(1, 81) * 0.25
 
-class ModelError(RuntimeError):
-    """The model did not run or gave no answer."""
+# A Gaussian transmit pulse reaches 20 MHz at 0.93 of its DC density and is
+# 1e-7 down at 300 MHz, so no clock image folds into the grid.
+PULSE = (0.1, 3.0, 80.0)
+PULSE_STOP_NS = 320.0
+IDLE = ([0, 1, 2, 3], [0, 0, 0, 0], [8, 8, 8, 8])
 
 
 @dataclass
@@ -27,36 +41,78 @@ class Pick:
     figures: dict
 
 
-def build(folder):
-    """Compile the model into folder; returns the .vvp path."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    target = folder / "fultap_model.vvp"
-    run = subprocess.run(["iverilog", "-g2012", "-o", str(target), *map(str, SOURCES)], capture_output=True, text=True)
+# ---------------------------------------------------------------------------
+# Responses from pulse runs
+# ---------------------------------------------------------------------------
+
+def spectrum(time, value, grid_mhz=GRID_MHZ):
+    """Fourier transform of a finite record at each grid frequency."""
+    step = np.diff(time).mean()
+    return np.array([np.sum(value * np.exp(-2j * math.pi * f * 1e6 * time)) * step for f in grid_mhz])
+
+
+def response(time, transmit, out, grid_mhz=GRID_MHZ):
+    """OUT over TX on the grid; the record must end with OUT settled."""
+    tail = np.abs(out[-200:]).max()
+    if tail > 1e-4 * np.abs(out).max():
+        raise ModelError(f"pulse response has not settled by the end of the record ({tail:.3g} V)")
+    return spectrum(time, out, grid_mhz) / spectrum(time, transmit, grid_mhz)
+
+
+def tap_responses(folder, parameters):
+    """Full-scale response of tap 0 at each delay code, trim 8, on the grid."""
+    result = []
+    for code in range(DELAYS):
+        stage = (0.0, [code, 1, 2, 3], [FULL_SCALE, 0, 0, 0], [8, 8, 8, 8])
+        time, transmit, out, _ = model_run.run(folder, f"pulse_code{code}", parameters, [stage], PULSE_STOP_NS,
+                                               tones=(), pulse=PULSE)
+        result.append(response(time, transmit, out))
+    return result
+
+
+def full_scale(responses, grid_mhz=GRID_MHZ):
+    """G_FS and the code-0 latency in ns at the 5 MHz point."""
+    index = int(np.argmin(np.abs(grid_mhz - TONE_MHZ)))
+    h = responses[0][index]
+    latency = -cmath.phase(h) / (2 * math.pi * grid_mhz[index] * 1e-3)
+    if h.real <= 0 or not 0 < latency < 50:
+        raise ModelError(f"code-0 tap response {h:.4g}: inverted or without latency")
+    return abs(h), latency
+
+
+def channel_paths(channel, responses, transimpedance):
+    """Injection transconductance and line delay of each path, so that at OUT each
+    path is gain x G_FS, delayed by its delay after the code-0 latency at 5 MHz."""
+    gain_fs, latency_ns = full_scale(responses)
+    z = transimpedance(TONE_MHZ * 1e6)
+    paths = []
+    for number, (gain, delay_ns) in enumerate(channel, 1):
+        line_ns = latency_ns + delay_ns + cmath.phase(z) / (2 * math.pi * TONE_MHZ * 1e6) * 1e9
+        if line_ns <= 0:
+            raise ModelError(f"path {number}: line delay {line_ns:.3f} ns is not positive")
+        paths.append((gain * gain_fs / abs(z), line_ns))
+    return paths
+
+
+# ---------------------------------------------------------------------------
+# Picking
+# ---------------------------------------------------------------------------
+
+def build_picker(folder):
+    target = Path(folder) / "fultap_pick.vvp"
+    run = subprocess.run(["iverilog", "-g2012", "-o", str(target), *map(str, PICKER)], capture_output=True, text=True)
     if run.returncode:
         raise ModelError(f"iverilog: {run.stderr.strip()}")
     return target
 
 
-def write_parameters(path, taps, channel, trims=(8, 8, 8, 8), fit_mhz=10.0, grid=(0.25, 20.0, 0.25)):
-    """taps: five (gain, delay_ns) pairs, one per delay code, at full-scale code."""
-    if len(taps) != 5:
-        raise ModelError("the model needs one response per delay code 0 to 4")
-    lines = [f"tap {code} {gain:.8g} {delay:.8g}" for code, (gain, delay) in enumerate(taps)]
-    lines += [f"trim {tap} {code}" for tap, code in enumerate(trims)]
-    lines += [f"path {gain:.8g} {delay:.8g}" for gain, delay in channel]
-    lines += [f"grid {grid[0]:g} {grid[1]:g} {grid[2]:g}", f"fit {fit_mhz:g}"]
+def write_responses(path, responses, channel, gm, fit_mhz, grid_mhz=GRID_MHZ):
+    lines = [f"point {n} {f:.4f} {h.real:.10e} {h.imag:.10e}" for n, (f, h) in enumerate(zip(grid_mhz, channel))]
+    for code, values in enumerate(responses):
+        lines += [f"tap {code} {n} {h.real:.10e} {h.imag:.10e}" for n, h in enumerate(values)]
+    lines += [f"gm {code} {gm[code] / gm[FULL_SCALE]:.10f}" for code in range(-FULL_SCALE, FULL_SCALE + 1)]
+    lines.append(f"fit {fit_mhz:g}")
     Path(path).write_text("\n".join(lines) + "\n")
-
-
-def pick(folder, taps, channel, **options):
-    folder = Path(folder)
-    program = build(folder)
-    parameters = folder / "model_parameters.txt"
-    write_parameters(parameters, taps, channel, **options)
-    run = subprocess.run(["vvp", "-n", str(program), f"+params={parameters}"], capture_output=True, text=True,
-                         env={**os.environ, "IVERILOG_DUMPER": "none"})
-    return parse(run.stdout, run.returncode)
 
 
 def parse(text, returncode=0):
@@ -66,6 +122,39 @@ def parse(text, returncode=0):
             delays[int(match[1])], weights[int(match[1])] = int(match[2]), int(match[3])
         elif match := re.fullmatch(r"(\w+) = (-?[\d.]+(?:e[-+]?\d+)?)", line.strip()):
             figures[match[1]] = float(match[2])
-    if returncode or sorted(delays) != [0, 1, 2, 3] or "cancel_10mhz_db" not in figures:
-        raise ModelError(f"model gave no complete answer:\n{text}")
+    if returncode or sorted(delays) != [0, 1, 2, 3] or "cancel_fit_db" not in figures:
+        raise ModelError(f"picker gave no complete answer:\n{text}")
     return Pick([delays[t] for t in range(4)], [weights[t] for t in range(4)], figures)
+
+
+def pick(folder, responses, channel, gm, fit_mhz=10.0):
+    """Delay and weight codes of the four taps by least squares on the model's tap responses."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    program = build_picker(folder)
+    path = folder / f"responses_{fit_mhz:g}.txt"
+    write_responses(path, responses, channel, gm, fit_mhz)
+    run = subprocess.run(["vvp", "-n", str(program), f"+responses={path}"], capture_output=True, text=True,
+                         env={**os.environ, "IVERILOG_DUMPER": "none"})
+    return parse(run.stdout, run.returncode)
+
+
+# ---------------------------------------------------------------------------
+# Channel and cancellation on the model
+# ---------------------------------------------------------------------------
+
+def channel_response(folder, parameters, paths, name="channel"):
+    stage = (0.0, *IDLE)
+    time, transmit, _, reference = model_run.run(folder, name, parameters, [stage], PULSE_STOP_NS, tones=(),
+                                                 pulse=PULSE, paths=paths)
+    return response(time, transmit, reference)
+
+
+def cancellation(folder, parameters, paths, picked, name="cancel"):
+    """Cancellation in dB on the grid: the channel alone over channel and canceller, both through the model TIA."""
+    stage = (0.0, picked.delay_codes, picked.weight_codes, [8, 8, 8, 8])
+    time, transmit, out, reference = model_run.run(folder, name, parameters, [stage], PULSE_STOP_NS, tones=(),
+                                                   pulse=PULSE, paths=paths)
+    residual = response(time, transmit, out)
+    alone = response(time, transmit, reference)
+    return 20 * np.log10(np.abs(alone) / np.abs(residual))

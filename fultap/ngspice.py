@@ -72,11 +72,12 @@ def _drop_subcircuits(lines, names):
     return kept
 
 
-def assemble(deck, folder, overrides=(), netlist=None, header=None, options="", control=()):
+def assemble(deck, folder, overrides=(), netlist=None, header=None, options="", control=(), extra=()):
     """One runnable deck: title, corner header, signoff's cells, the bench, then overrides.
 
     control lines go first in the deck's .control block, where the circuit is
-    already read but nothing has run."""
+    already read but nothing has run; extra lines (sources a bench writes)
+    follow the deck's circuit."""
     env = environment() if netlist is None or header is None else {}
     header = header or env["SIGNOFF_HEADER"]
     netlist = netlist or env["SIGNOFF_NETLIST"]
@@ -106,19 +107,19 @@ def assemble(deck, folder, overrides=(), netlist=None, header=None, options="", 
     parameters = [f".param {name}={value}" for name, value in overrides]
     if options:
         parameters.append(f".option {options}")
-    return "\n".join([title, f".include {header}", f".include {netlist}", text, *parameters, ".end", ""])
+    return "\n".join([title, f".include {header}", f".include {netlist}", text, *extra, *parameters, ".end", ""])
 
 
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 
-def run(deck, folder, name, overrides=(), minutes=100, netlist=None, options="", control=()):
+def run(deck, folder, name, overrides=(), minutes=100, netlist=None, options="", control=(), extra=()):
     """Run deck in folder as NAME.sp; returns the log text. Raises on any failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / f"{name}.sp"
-    script.write_text(assemble(deck, folder, overrides, netlist=netlist, options=options, control=control))
+    script.write_text(assemble(deck, folder, overrides, netlist=netlist, options=options, control=control, extra=extra))
     log = folder / f"{name}.log"
     started = time.time()
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -6,8 +6,12 @@ from pathlib import Path
 
 from fultap import delay, ngspice, schedule, tone
 
-# kit flip-flop clock-to-output, fast and slow Liberty (tables/flop_tcq.py)
-BRACKET = {"short": "0.13n", "long": "0.42n"}
+# Clock-to-output of the phase bits. The short end is the kit flip-flop's
+# fast Liberty figure (tables/flop_tcq.py), below the routed netlist's 0.34 ns,
+# so the hold-side race is run closer than silicon has it; the long end is the
+# routed netlist's slowest output at the slow corner, clock tree and output
+# buffers included (the flow bench).
+BRACKET = {"short": "0.13n", "long": "1.26n"}
 
 # code 0 puts a release right after its own track, code 4 right before the next one
 CODES = [0, 4]

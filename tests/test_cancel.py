@@ -14,9 +14,8 @@ TONE = cancel.TONE_HZ
 
 
 def test_channel_compensates_the_transimpedance():
-    taps = [(0.95, 3.0)] + [(0.95, 3.0 + 3.125 * k) for k in range(1, 5)]
     z = 2000 * cmath.exp(-1j * 2 * math.pi * TONE * 2e-9)
-    settings = dict(cancel.channel_settings(((0.8, 1.4), (-0.45, 7.9)), taps, z))
+    settings = dict(cancel.channel_settings(((0.8, 1.4), (-0.45, 7.9)), 0.95, 3.0, z))
     assert float(settings["gpath1"]) == pytest.approx(0.8 * 0.95 / 4000)
     assert float(settings["gpath2"]) == pytest.approx(-0.45 * 0.95 / 4000)
     # line delay = latency + path delay - TIA delay

@@ -1,104 +1,57 @@
 // ===========================================================================
-// fultap_model.sv    Real-number model of the canceller and code picker
+// fultap_pick.sv    Least-squares tap code picker on model responses
 // ===========================================================================
 `timescale 1ns/1ps
 
-module fultap_model #(
+module fultap_pick #(
     parameter int TAPS       = 4,
     parameter int DELAYS     = 5,
     parameter int FULL_SCALE = 31,
-    parameter int MAX_PATHS  = 4,
     parameter int MAX_POINTS = 200
 );
 
-    localparam real PI = 3.14159265358979;
-
     // -----------------------------------------------------------------------
-    // Parameters from the same-corner tap characterisation
+    // Responses from the time-domain model
     // -----------------------------------------------------------------------
-    // tap_gain[k], tap_delay_ns[k]: full-scale (code +31, trim 8) response at
-    // delay code k, magnitude in V/V and latency from TX to OUT.
+    // tap_re/im[k][n]: one tap at full scale and trim 8, delay code k, at
+    // grid point n; channel_re/im[n]: the bench channel alone; gm_ratio[c]:
+    // the DAC's transconductance at code c over that at full scale.
 
-    real tap_gain     [0:DELAYS-1];
-    real tap_delay_ns [0:DELAYS-1];
-    int  trim_code    [0:TAPS-1];
-
-    // bench channel, in units of the code-0 full-scale gain and ns after its latency
-    int  paths;
-    real path_gain     [0:MAX_PATHS-1];
-    real path_delay_ns [0:MAX_PATHS-1];
-
-    // frequency grid of the fit
     int  points;
-    real grid_mhz [0:MAX_POINTS-1];
+    real grid_mhz   [0:MAX_POINTS-1];
+    real tap_re     [0:DELAYS-1][0:MAX_POINTS-1];
+    real tap_im     [0:DELAYS-1][0:MAX_POINTS-1];
+    real channel_re [0:MAX_POINTS-1];
+    real channel_im [0:MAX_POINTS-1];
+    real gm_ratio   [-FULL_SCALE:FULL_SCALE];
 
     // picked setting
     int  delay_code  [0:TAPS-1];
     int  weight_code [0:TAPS-1];
 
     // -----------------------------------------------------------------------
-    // Trim law
+    // Cancellation
     // -----------------------------------------------------------------------
-    // Sampling capacitance Cs0 + t Cu against a constant K = Cs0 + 15 Cu with
-    // Cu = Cs0/45, so the gain is linear in the trim code.
+    // residual H + sum of gm(w_t)/gm(31) T_k, over |H|, in dB
 
-    function automatic real trim_factor(input int code);
-        return (45.0 + code) / 53.0;
-    endfunction
-
-    // -----------------------------------------------------------------------
-    // Responses
-    // -----------------------------------------------------------------------
-
-    function automatic real channel_re(input real f_mhz);
-        real sum = 0.0;
-        for (int i = 0; i < paths; i++)
-            sum += path_gain[i] * tap_gain[0]
-                   * $cos(2.0 * PI * f_mhz * 1e-3 * (tap_delay_ns[0] + path_delay_ns[i]));
-        return sum;
-    endfunction
-
-    function automatic real channel_im(input real f_mhz);
-        real sum = 0.0;
-        for (int i = 0; i < paths; i++)
-            sum -= path_gain[i] * tap_gain[0]
-                   * $sin(2.0 * PI * f_mhz * 1e-3 * (tap_delay_ns[0] + path_delay_ns[i]));
-        return sum;
-    endfunction
-
-    // one tap at full scale: G_k exp(-j w tau_k), scaled by its trim
-    function automatic real tap_re(input int tap, input int k, input real f_mhz);
-        return tap_gain[k] * trim_factor(trim_code[tap]) / trim_factor(8)
-               * $cos(2.0 * PI * f_mhz * 1e-3 * tap_delay_ns[k]);
-    endfunction
-
-    function automatic real tap_im(input int tap, input int k, input real f_mhz);
-        return -tap_gain[k] * trim_factor(trim_code[tap]) / trim_factor(8)
-               * $sin(2.0 * PI * f_mhz * 1e-3 * tap_delay_ns[k]);
-    endfunction
-
-    // the taps add to the channel at the summing node: residual H + sum of
-    // w_t / 31 * T_t, over |H|, in dB of cancellation
-    function automatic real cancellation_db(input real f_mhz);
-        real h_re, h_im, r_re, r_im;
-        h_re = channel_re(f_mhz);
-        h_im = channel_im(f_mhz);
-        r_re = h_re;
-        r_im = h_im;
+    function automatic real cancellation_db(input int n);
+        real r_re, r_im;
+        r_re = channel_re[n];
+        r_im = channel_im[n];
         for (int t = 0; t < TAPS; t++) begin
-            r_re += weight_code[t] * tap_re(t, delay_code[t], f_mhz) / FULL_SCALE;
-            r_im += weight_code[t] * tap_im(t, delay_code[t], f_mhz) / FULL_SCALE;
+            r_re += gm_ratio[weight_code[t]] * tap_re[delay_code[t]][n];
+            r_im += gm_ratio[weight_code[t]] * tap_im[delay_code[t]][n];
         end
         if (r_re * r_re + r_im * r_im < 1e-30)
             return 200.0;
-        return 10.0 * $log10((h_re * h_re + h_im * h_im) / (r_re * r_re + r_im * r_im));
+        return 10.0 * $log10((channel_re[n] ** 2 + channel_im[n] ** 2) / (r_re * r_re + r_im * r_im));
     endfunction
 
-    function automatic real worst_cancellation_db(input real f_low_mhz, input real f_high_mhz);
+    function automatic real worst_cancellation_db(input real f_high_mhz);
         real worst = 1e9;
         for (int n = 0; n < points; n++)
-            if (grid_mhz[n] >= f_low_mhz - 1e-9 && grid_mhz[n] <= f_high_mhz + 1e-9) begin
-                real c = cancellation_db(grid_mhz[n]);
+            if (grid_mhz[n] <= f_high_mhz + 1e-9) begin
+                real c = cancellation_db(n);
                 if (c < worst)
                     worst = c;
             end
@@ -120,15 +73,14 @@ module fultap_model #(
                 m[i][j] = 0.0;
 
         for (int n = 0; n < points; n++) begin
-            real f = grid_mhz[n];
-            if (f > f_high_mhz + 1e-9)
+            if (grid_mhz[n] > f_high_mhz + 1e-9)
                 continue;
             for (int i = 0; i < TAPS; i++) begin
-                real ai_re = tap_re(i, delay_code[i], f);
-                real ai_im = tap_im(i, delay_code[i], f);
+                real ai_re = tap_re[delay_code[i]][n];
+                real ai_im = tap_im[delay_code[i]][n];
                 for (int j = 0; j < TAPS; j++)
-                    m[i][j] += ai_re * tap_re(j, delay_code[j], f) + ai_im * tap_im(j, delay_code[j], f);
-                m[i][TAPS] -= channel_re(f) * ai_re + channel_im(f) * ai_im;
+                    m[i][j] += ai_re * tap_re[delay_code[j]][n] + ai_im * tap_im[delay_code[j]][n];
+                m[i][TAPS] -= channel_re[n] * ai_re + channel_im[n] * ai_im;
             end
         end
 
@@ -193,7 +145,7 @@ module fultap_model #(
                     weight_code[i] = clamp_code(base[i] + rest % 3 - 1);
                     rest = rest / 3;
                 end
-                db = worst_cancellation_db(0.0, f_high_mhz);
+                db = worst_cancellation_db(f_high_mhz);
                 if (db > best_db) begin
                     best_db = db;
                     for (int i = 0; i < TAPS; i++) begin

@@ -1,24 +1,11 @@
 # ===========================================================================
-# test_tapchar.py    Tap response from a measured gain and delay
+# test_tapgain.py    Tap gain and offset per window from one tone
 # ===========================================================================
 
 import numpy as np
 import pytest
 
-from fultap import tapchar, tapgain, tone
-
-
-def test_response_in_ns():
-    assert tapchar.response(0.9, 5.5e-9) == pytest.approx((0.9, 5.5))
-
-
-def test_inverted_or_silent_tap_is_refused():
-    with pytest.raises(tone.MeasureError):
-        tapchar.response(0.9, 100e-9)
-    with pytest.raises(tone.MeasureError):
-        tapchar.response(0.0, 2e-9)
-    with pytest.raises(tone.MeasureError):
-        tapchar.response(0.9, float("nan"))
+from fultap import tapgain, tone
 
 
 def test_gain_per_window_on_known_waveform(tmp_path):

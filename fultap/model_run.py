@@ -1,0 +1,64 @@
+# ===========================================================================
+# model_run.py    Builds and runs the real-number model under Icarus
+# ===========================================================================
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "rtl/fultap_phase.sv"] + [ROOT / f"model/{name}.sv" for name in (
+    "fultap_delay_model", "fultap_dac_model", "fultap_tia_model", "fultap_canceller_model", "fultap_model_bench")]
+
+TAPS = 4
+RESET_NS = 5.05      # the decks release RSTN with a ramp from 5 to 5.1 ns
+TONE_AMPLITUDE = 0.1  # differential, the decks' 50 mV per side
+
+
+class ModelError(RuntimeError):
+    """The model did not build, run or answer."""
+
+
+def build(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "fultap_model.vvp"
+    run = subprocess.run(["iverilog", "-g2012", "-o", str(target), *map(str, SOURCES)], capture_output=True, text=True)
+    if run.returncode:
+        raise ModelError(f"iverilog: {run.stderr.strip()}")
+    return target
+
+
+def stage_line(start_ns, delays, codes, trims):
+    if not (len(delays) == len(codes) == len(trims) == TAPS):
+        raise ModelError("a stage sets four delays, codes and trims")
+    return "stage " + " ".join(f"{value}" for value in [f"{start_ns:.4f}", *delays, *codes, *trims])
+
+
+def run(folder, name, parameters, stages, stop_ns, tones=((TONE_AMPLITUDE, 5.0),), pulse=None, paths=(),
+        record_ns=0.05):
+    """One model run; stages are (start_ns, delays, codes, trims). Returns time in s and TX, OUT, REFERENCE."""
+    folder = Path(folder)
+    program = build(folder)
+    setup = [f"stop {stop_ns:.4f}", f"record {record_ns:g}", f"reset {RESET_NS:g}"]
+    setup += [f"tone {amplitude:.6g} {mhz:.6g}" for amplitude, mhz in tones]
+    if pulse:
+        setup.append("pulse {:.6g} {:.6g} {:.6g}".format(*pulse))
+    setup += [f"path {gm:.8e} {delay_ns:.6f}" for gm, delay_ns in paths]
+    setup += [stage_line(*stage) for stage in stages]
+    (folder / f"{name}_setup.txt").write_text("\n".join(setup) + "\n")
+    target = folder / f"{name}.txt"
+    result = subprocess.run(["vvp", "-n", str(program), f"+params={parameters}", f"+setup={folder / f'{name}_setup.txt'}",
+                             f"+out={target}"], capture_output=True, text=True, timeout=1800,
+                            env={**os.environ, "IVERILOG_DUMPER": "none"})
+    if result.returncode or "model bench:" not in result.stdout or "error" in (result.stdout + result.stderr).lower():
+        raise ModelError(f"{name}: {(result.stdout + result.stderr).strip()[-600:]}")
+    try:
+        data = np.loadtxt(target, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{target}: {error}") from error
+    if data.shape[1] != 4 or data.shape[0] < 8 or not np.all(np.isfinite(data)):
+        raise ModelError(f"{target}: expected time, TX, OUT and reference columns")
+    return data[:, 0] * 1e-9, data[:, 1], data[:, 2], data[:, 3]

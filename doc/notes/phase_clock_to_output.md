@@ -18,3 +18,12 @@ ss_cold with 0.43 ns and at ff_hot with 0.18 ns; the top-plate window then close
 ends of the bracket at tt, ss_cold and ff_hot: every one of the six runs counted its frames with one track and one
 release window per path, no bad frame and no overlap. Each run holds four whole frames in its two windows, so the
 record is short; the delay bench counts fifteen at the short end at every corner in the sign-off.
+
+The routed phase generator (the flow bench, doc/notes, phase_flow) puts its outputs 0.34 to 0.54 ns after the
+clock port at the fast Liberty corner and 0.79 to 1.26 ns at the slow one, clock tree and output buffers included,
+so its slow end lay outside the bracket above. The long end of `make windows` is now the routed slow maximum,
+1.26 ns, and the short end stays at 0.13 ns, which runs the hold-side race closer than the routed netlist has it.
+`make windows` (build/records/windows) then ran codes 0 and 4 of the one-tap bench with the extracted tap at
+0.13 ns and at 1.26 ns at tt, ss_cold and ff_hot: all six runs counted four frames with one track and one release
+window per path, no bad frame and no overlap. The flow bench counts the corners whose routed clock-to-output leaves
+this bracket.
