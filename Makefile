@@ -126,8 +126,20 @@ trim-law: deps all layout
 test: deps all
 	$(PYTHON) -m pytest -q tests
 
+# The drawn tap's configuration runs beside the macro's, whose rows and faults
+# take most of CI's time; its log is printed when both have ended.
+MAIN_CONFIG := signoff/fultap.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 check: test layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/check; status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+	    signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(MAIN_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do echo; cat build/check/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 clean:
 	rm -rf build spec

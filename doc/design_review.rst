@@ -62,10 +62,10 @@ the covering part is listed in the sign-off's pending list.
      - measured in a hand run of benches/delay_weight.sp at tt (schematic): the delay moves 61 ps from +31 to +8, and the gain ratio is within 0.02 dB of 8/31; the deck is not yet a sign-off bench
      - delay bench, delay at two weights
    * - DR-6
-     - Tap latency, sign and the Σ|w|/|H| error growth were left out of the cancellation budget.
+     - Tap latency, sign and the Σ\|w\|/\|H\| error growth were left out of the cancellation budget.
      - medium
      - The model takes each delay code's signed complex response from same-corner runs; positive codes are
-       non-inverting; supported |H| ≥ 0.3 G_FS; codes by least squares, then the best integer neighbour.
+       non-inverting; supported \|H\| ≥ 0.3 G_FS; codes by least squares, then the best integer neighbour.
      - fixed in the model (the first canceller run added to the channel; the sign is now tested)
      - model tests with a known-sign case; cancel and model benches with an opposite-sign channel
    * - DR-7
@@ -136,7 +136,7 @@ the circuits through again and found the cases below. Status and covering runs a
      - high
      - One scaled loading delay cell for three in the one-tap bench; a second trim run only where the
        procedure moves the code; the first window at 65 ns instead of a longer settling.
-     - unmet after three recorded attempts: 527 core-minutes in the clean-clone run at 031d31b, with the cancel runs at 43 to 49 minutes, and the runs that no rearrangement removes come to about 377 at the settled accuracy (CPU note in doc/notes); see the README for the minutes of each bench
+     - unmet after three recorded attempts: 527 core-minutes in the clean-clone run at 031d31b, and 647 for the rows of the run at ba048f8, which replaced the tap characterisations by block runs and added the model_gain bench (about 50 minutes a corner); the runs that no rearrangement removes came to about 377 at the settled accuracy before it (CPU note in doc/notes); see the README for the minutes of each bench
      - CPU of each bench and the CI time in the README
    * - C-2
      - The full-scale gain of one trim sample moved by 1.2 % between gear and trap and with a halved step,
@@ -184,8 +184,9 @@ the circuits through again and found the cases below. Status and covering runs a
    * - C-8
      - At ff_hot the full-scale gain fell 0.17 dB from delay code 0 to code 4, against 0.04 dB at tt.
      - medium
-     - Quantified: the delay bench prints droop_db at every corner, and the cancel and model benches take each
-       code's own gain and latency from a same-corner run, so the droop is inside their figures.
+     - Quantified: the delay bench prints droop_db at every corner, and the model takes each delay code's own
+       charge-sharing gain and release timing from the same-corner delay-cell run, so the droop is inside the
+       model's figures and the model_gain bench compares it with the transistor tap at every code.
      - quantified: the delay bench prints droop_db; at the seven crossings it was 0.028 to 0.115 dB, the most at ff with wcs passives, 1.32 V and 85 °C (crossed-corner table, all 24 runs on this revision's netlists); the figures of the sign-off corners are in the README
      - delay bench (droop_db); crossed-corner table
    * - C-9
@@ -197,6 +198,16 @@ the circuits through again and found the cases below. Status and covering runs a
        output_offset_sinks).
      - fixed: 8.9 mV standard deviation in the offset bench (operating point, 20 samples at ss_cold), from 12.3 mV on the same seeds, at a cost of the summing-node CM loop's margin (68.6 deg at worst); the trim bench's transient figure comes from the clean-clone run in the README
      - make offset; trim bench offset_mv
+
+   * - C-10
+     - The summing-node CM sits about 30 mV below VOCM: 0.217 / 0.191 / 0.247 V at tt / ss_cold / ff_hot against
+       0.25 / 0.225 / 0.275 V, found by the noise deck's operating point and confirmed by the stability bench's.
+     - low
+     - None yet: the sinks keep 0.19 V of Vds at ss_cold against the 0.15 V they need, and the rows that depend
+       on the summing node (sfdr, stability, cancel) are met. The offset of the summing-node CM loop is the next
+       place to look.
+     - open, no row fails
+     - make noise; stability bench operating point
 
 3. Review of the revised plan
 =============================
@@ -220,7 +231,7 @@ findings and their state follow.
      - high
      - The budget counts simulated nanoseconds at the measured cost and includes the faults; the bar is
        360 core-minutes with an aim of 240.
-     - unmet after three recorded attempts: 527 core-minutes in the clean-clone run at 031d31b, with the cancel runs at 43 to 49 minutes, and the runs that no rearrangement removes come to about 377 at the settled accuracy (CPU note in doc/notes); see the README for the minutes of each bench
+     - unmet after three recorded attempts: 527 core-minutes in the clean-clone run at 031d31b, and 647 for the rows of the run at ba048f8, which replaced the tap characterisations by block runs and added the model_gain bench (about 50 minutes a corner); the runs that no rearrangement removes came to about 377 at the settled accuracy before it (CPU note in doc/notes); see the README for the minutes of each bench
      - CPU of each bench and the clean-clone CI time in the README
    * - R2-2
      - A 0.1 % convergence demand with a 1.2 % spread would have needed a quarter of the step and about
@@ -234,7 +245,7 @@ findings and their state follow.
      - Ten or more stages of the model's agreement bench would need about 49 minutes in one run.
      - medium
      - Nine stages: codes 0 to 4 at full scale, one smaller weight of each sign, trims 0 and 15.
-     - built as two one-tap runs (five delay stages, then the weights +13 and -21 and trims 0 and 15 at delay code 2), because one run of nine stages would pass the 25-minute cap as well; with block runs of about 13 minutes the bench takes about 50 minutes a corner, over the cap (sim_cpu in the pending list); worst error 0.090 / 0.103 / 0.118 dB at tt / ss_cold / ff_hot in the development runs (doc/notes, model_gain_agreement)
+     - built as two one-tap runs (five delay stages, then the weights +13 and -21 and trims 0 and 15 at delay code 2), because one run of nine stages would pass the 25-minute cap as well; with block runs of about 13 minutes the bench takes about 50 minutes a corner, over the cap (sim_cpu in the pending list); worst error 0.090 / 0.102 / 0.120 dB at tt / ss_cold / ff_hot in the clean-clone run at ba048f8 (doc/notes, model_gain_agreement)
      - model_gain bench at every corner
    * - R2-4
      - An UPDATE strobe races its synchronised data and can load a TRIM of 0000 for 0111 to 1000.

@@ -23,14 +23,16 @@ the tap codes for a channel by least squares, and a Python production procedure 
 
 ## 1. Results
 
-The table lists each row of the sign-off with its limit. The rows whose benches did not change come from one run of
-`bash .ci/run` on a clean clone with an empty HOME, of revision 031d31b; the rows of the real-number model, the
-cancel bench (whose codes now come from the model's block runs), the power bench (whose logic estimate now comes
-from the routed phase generator), the logic bench and the flow come from development runs of their benches on
-this revision (`signoff sim`), named in the table. The datasheet (doc/datasheet.rst) gives the figures with their
-conditions, the typical curves and the noise estimate. The run of 031d31b passed
-its tests (123 passed, 2 xfailed), ended SIGNOFF OPEN on fultap.toml with only the rows of signoff/pending open,
-and SIGNOFF PASS on fultap_tap.toml; it took 80 minutes on eight cores with nothing else running. The delay cell
+The table lists each row of the sign-off with its limit and the figures of one run of `bash .ci/run` on a clean
+clone with an empty HOME, of revision ba048f8. This revision differs from it in documents (this README, the
+datasheet, the review table and the notes), in the wording of the CPU row of signoff/pending, and in `make check`,
+which now runs the drawn tap's configuration beside the macro's instead of after it; that change was tried with a
+stand-in for signoff only. The benches that ba048f8 did not change gave the same figures as the run of 031d31b
+before it. The datasheet (doc/datasheet.rst) gives the figures with their conditions, the typical curves and the
+noise estimate. The run of ba048f8 passed its tests (225 passed, 2 xfailed), ended SIGNOFF PASS on fultap.toml,
+with only the CPU row, which gates no check, left in signoff/pending, and SIGNOFF PASS on fultap_tap.toml; it
+took 120 minutes on eight cores with nothing else running, the two configurations one after the other
+(the macro's rows 90 minutes, its planted faults 25, the drawn tap's configuration 5), which is at the limit of CI's 120. The delay cell
 and the DAC are simulated from their extracted layouts (capacitance only) in every bench that holds them, and the
 bias, TIA, clock buffer and switch drivers from their schematics; signoff's own table calls such a row "met on the
 schematic" because part of its netlist is schematic. Figures at every corner are given as tt / ss_cold / ff_hot.
@@ -41,25 +43,27 @@ schematic" because part of its netlist is schematic. Figures at every corner are
 | trim_yield | ≥ 0.95 | 1.00: 20 of 20 samples within 2 % (-0.67 to +0.57 %), gain at trim 8 from 0.989 to 1.011, codes 7 to 9 picked | trim, one tap, extracted tap, 20 samples at ss_cold | met |
 | sfdr | ≥ 50 dB | 65.2 / 61.1 / 61.8 dB | sfdr, one tap, extracted tap | met |
 | sfdr_tx_cm_high (own row) | ≥ 50 dB | 60.4 dB at ss_cold, TX CM 0.20 V | sfdr_cm200, one tap, extracted tap | met |
-| cancel_typ | ≥ 20 dB | 38.3 dB at tt at 031d31b, codes from the former model; 26.5 dB at tt in a development run with codes from the time-domain model before its TIA became second order | cancel, whole macro, extracted taps, codes from the model | met |
-| cancel_corners | ≥ 15 dB | 38.3 / 33.9 / 36.0 dB at 031d31b | cancel, whole macro, extracted taps | met |
-| power | ≤ 7 mW | 5.49 mW at tt at 031d31b, with 1.10 mW of it the OpenSTA estimate on the synthesised netlist; the estimate on the routed netlist with the bench's activity is 2.36 mW (flow bench's note), which puts the total near 6.75 mW | power, whole macro, extracted taps | met at 031d31b |
+| cancel_typ | ≥ 20 dB | 37.5 dB at tt | cancel: block runs, the model's codes, whole macro, extracted taps | met |
+| cancel_corners | ≥ 15 dB | 37.5 / 33.5 / 39.4 dB | cancel, whole macro, extracted taps | met |
+| power | ≤ 7 mW | 6.75 mW at tt, with 2.36 mW of it the OpenSTA estimate of the phase generator on its routed netlist with the bench's activity (1.10 mW on the synthesised netlist before) | power, whole macro, extracted taps | met |
 | tia_pm_dm | ≥ 45 deg | 63.8 / 63.3 / 63.7 deg | stability, bias block and four extracted DACs | met |
 | tia_pm_cm | ≥ 45 deg | 95.4 / 102.6 / 90.3 deg | stability | met |
 | sum_pm_cm | ≥ 45 deg | 70.9 / 68.6 / 77.0 deg | stability | met |
 | startup_time | ≤ 5 µs | 0.89 / 0.93 / 0.85 µs, least DAC tail Vsd 0.42 / 0.30 / 0.51 V | startup, whole macro less the phase generator, from a supply ramp | met |
-| model_gain | ≤ 0.2 dB | 0.090 / 0.103 / 0.118 dB, worst of nine stages (block runs of one model_gain run refitted with the final fit) | model_gain: block runs, the model, two one-tap runs, extracted tap | met in development runs |
-| model_cancel | ≥ 25 dB | 35.9 / 35.2 / 31.0 dB, worst of channels A and B, 0.25 to 10 MHz | model: block runs and the model | met in development runs |
-| model_cancel_20mhz (stretch) | ≥ 30 dB | 36.0 / 35.3 / 31.0 dB, 0.25 to 20 MHz | model | met in development runs (gates nothing) |
+| model_gain | ≤ 0.2 dB | 0.090 / 0.102 / 0.120 dB, worst of nine stages | model_gain: block runs, the model, two one-tap runs, extracted tap | met |
+| model_cancel | ≥ 25 dB | 35.9 / 39.0 / 30.4 dB, worst of channels A and B, 0.25 to 10 MHz | model: block runs and the model | met |
+| model_cancel_20mhz (stretch) | ≥ 30 dB | 35.9 / 39.0 / 30.4 dB, 0.25 to 20 MHz | model | met (gates nothing) |
 | trim_range_up, trim_range_down (own rows) | ≥ 10 % | +13.2 % and -13.3 % at ss_cold | trimrange, one tap, extracted tap | met |
 | trim_carry_dnl (own row) | ≤ 0.5 step | 0.04 step at ss_cold | trimcarry, one tap, extracted tap | met |
 | cell_trim_range (drawn tap's row) | ≥ 10 % | 11.27 to 11.54 %, least at ff_hot | tapcell, extracted delay cell and DAC alone | met |
 | drc, lvs (drawn tap) | zero errors, match | no DRC error, LVS match, SIGNOFF PASS of fultap_tap | fultap_tap configuration | met |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic: self-checking testbench and reset test in Icarus | met in development runs |
-| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0 violations, setup slack 0.095 ns (slow), hold slack 0.116 ns (fast) | flow: the kit's OpenROAD flow, timed at the slow and fast corners with a 5 % derate | met in development runs |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic: self-checking testbench and reset test in Icarus | met |
+| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0 violations, setup slack 0.095 ns (slow), hold slack 0.116 ns (fast); routed clock-to-output inside the co-simulation's bracket at both corners | flow: the kit's OpenROAD flow, timed at the slow and fast corners with a 5 % derate | met |
 
-The open rows and the parts not built yet stand in signoff/pending, which CI prints. The planted faults are
-caught: miller_cap_slip by tia_pm_dm, delay_layout_slip and dac_layout_slip by LVS of their cells.
+The open items stand in signoff/pending, which CI prints; only the CPU bar is left there. The planted faults are
+caught: miller_cap_slip by tia_pm_dm, phase_code_load_stage (an RTL slip) by logic_bench, dac_owner_slip (a slip in
+the DAC's drawn unit table, which reaches the model through the DAC run) by model_cancel, and delay_layout_slip and
+dac_layout_slip by LVS of their cells.
 
 Further figures of the same run: the tap's delay at code 0 is 7.25 / 8.61 / 6.46 ns, the gain droop from delay
 code 0 to 4 is 0.032 / 0.037 / 0.143 dB, the hold-node pole factor β is 0.226 / 0.258 / 0.232, and the twenty trim
@@ -72,40 +76,30 @@ sfdr 57.8 to 67.4 dB, start-up 0.85 to 0.93 µs, and the least phase margins 57.
 (output CM) and 62.6 deg (summing-node CM). The gain droop from delay code 0 to 4 was 0.028 to 0.115 dB, the most
 at ff with wcs passives, 1.32 V and 85 °C. Nothing failed at a crossing.
 
-The run of fultap.toml took 72 minutes of its 80 on eight cores (4334 s for its rows), and the bar of 360
-core-minutes with no run over 25 minutes is not met. The table gives each bench's minutes in that run from its run
-folders (`python3 -m fultap.runtimes build/signoff/fultap/spec`); each run is one ngspice thread and the machine ran
-nothing else, so they are also its CPU minutes, though eight runs at once share the memory bandwidth (the cancel
-bench's characterisation took 1200 s here against 1890 s in a run that other work loaded).
+The bar of 360 core-minutes with no run over 25 minutes is not met. The table gives each bench's minutes in this
+run from its run folders (`python3 -m fultap.runtimes build/signoff/fultap/spec`); each run is one ngspice thread
+and the machine ran nothing else, so they are also its CPU minutes. The planted faults and the drawn tap's
+configuration come on top.
 
 | Bench | Runs | Minutes, summed | Longest run |
 |---|---|---|---|
-| trim | 20 (two samples took a second run) | 147 | 14 |
-| cancel | 3 | 138 | 49 |
-| delay | 3 | 69 | 24 |
-| model | 3 | 60 | 21 |
-| sfdr | 3 | 34 | 12 |
-| trimrange, trimcarry, sfdr_cm200 | 1 each at ss_cold | 45 | 16 |
-| power | 1 | 13 | 13 |
-| startup, stability | 3 each | 9 | 2 |
-| faults of fultap.toml (tia_pm_dm at three corners) | 3 | under 1 | under 1 |
-| tapcell and layout checks (fultap_tap.toml) | 3 | 11 | 4 |
-| all | | about 527 | 49 |
+| model_gain | 3 | 159 | 56 |
+| trim | 20 | 143 | 13 |
+| cancel | 3 | 119 | 42 |
+| delay | 3 | 75 | 27 |
+| sfdr | 3 | 41 | 15 |
+| model | 3 | 36 | 13 |
+| trimrange, trimcarry, sfdr_cm200 | 1 each at ss_cold | 44 | 16 |
+| power (the flow's run included) | 1 | 18 | 18 |
+| startup, stability, flow, logic | 3, 3, 1, 1 | 13 | 3 |
+| all rows of fultap.toml | 47 | 647 | 56 |
 
-Three recorded attempts have not met the bar (doc/notes, 'Sign-off CPU: three attempts at the bar of 360
-core-minutes'): the runs that no rearrangement of the tap characterisations removes (20 trim samples, the delay,
-sfdr and canceller runs, the short benches and the drawn tap) already come to about 377 core-minutes at the
-settled accuracy, so the bar needs about half the CPU per simulated nanosecond. It stays unmet, with its best
-figure of 527 core-minutes from this run, and only the cancel bench's runs pass 25 minutes; shorter windows and
-earlier starts were measured and moved the gains and delays beyond what a settled figure may move. Command
-benches print each ngspice run's CPU time beside its wall time.
-
-The cost per MOSFET per accepted step fell from 72 to 78 µs to about 37 to 62 µs with trap integration and KLU,
-but chgtol 1e-16 takes about 1.8 times the time points of the old settings, and the extracted wiring adds nodes.
-This revision replaces the tap characterisations of the cancel and model benches by block runs (DAC alone, TIA by
-AC, and a delay-cell transient of 270 to 380 ns at about 2 CPU-seconds a nanosecond), and adds the model_gain
-bench, whose block runs and two one-tap runs take about 50 minutes a corner in the development runs; the minutes
-above are those of 031d31b.
+Three recorded attempts had not met the bar before this revision (doc/notes, 'Sign-off CPU: three attempts at the
+bar of 360 core-minutes'): the runs that no rearrangement removes already came to about 377 core-minutes at the
+settled accuracy. This revision replaces the tap characterisations of the cancel and model benches by block runs,
+which took the model bench from 60 to 36 minutes and the cancel bench from 138 to 119, and adds the model_gain
+bench at 159 minutes: its block runs and its two one-tap runs of nine stages take about 50 minutes a corner, two
+runs of about 20 minutes each being the least that nine settled stages need. The bar stays unmet and listed.
 
 ## 2. Design summary
 

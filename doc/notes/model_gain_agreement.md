@@ -31,3 +31,7 @@ levels and to the tone, and not in the partition into blocks.
 Fix: the delay block's transient opens with the 5 MHz tone at code 0 and trim 8, over three ring turns, and the
 charge-sharing gain of every stage is scaled by the ratio of the gain that gives the tone's response to the gain
 of the levels at the same setting (printed as tone_over_step_gain).
+
+With the three fixes the refit of the same runs gave 0.090 / 0.103 / 0.118 dB at worst, and the clean-clone
+sign-off run of ba048f8, which runs the whole bench anew, gave 0.090 / 0.102 / 0.120 dB at tt / ss_cold / ff_hot,
+with the tone and the levels giving gains apart by 0.994 / 1.007 / 0.985.

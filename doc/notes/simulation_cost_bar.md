@@ -70,3 +70,10 @@ against 1200 s here.
 
 `python3 -m fultap.runtimes build/signoff/fultap/spec` prints each bench's runs and minutes from a sign-off run
 folder; the README's table of bench minutes comes from it.
+
+The revision that built the model from block runs (ba048f8) changed the sum. Its clean-clone sign-off run took
+647 core-minutes for the rows of fultap.toml: the cancel bench fell from 138 to 119 and the model bench from 60
+to 36, because block runs (DAC alone, TIA by AC, a delay-cell transient of 270 to 380 ns) replace the tap
+characterisation, but the new model_gain bench took 159 (about 50 minutes a corner: 13 minutes of block runs and
+two one-tap runs of 21 and 16 minutes). Its nine stages need two runs, because one run of nine settled stages
+would itself pass 25 minutes. The bar stays unmet.
