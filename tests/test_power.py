@@ -88,7 +88,7 @@ def test_dsel_word_puts_tap_zero_lowest():
 # ---------------------------------------------------------------------------
 
 def vcd():
-    return (CASES / "phase_activity.vcd").read_text()
+    return (CASES / "phase_activity_vcd.txt").read_text()
 
 
 def test_vcd_activity():
