@@ -25,7 +25,7 @@ the tap codes for a channel by least squares, and a Python production procedure 
 
 The table lists each row of the sign-off with its limit and the figures of one run of `bash .ci/run` on a clean
 clone with an empty HOME, of revision ba048f8. This revision differs from it in documents (this README, the
-datasheet, the review table and the notes), in the wording of the CPU row of signoff/pending, and in `make check`,
+datasheet, the review table and the notes), in the wording of the CPU row of signoff/pending, in the name of one hand-written test case, and in `make check`,
 which now runs the drawn tap's configuration beside the macro's instead of after it; that change was tried with a
 stand-in for signoff only. The benches that ba048f8 did not change gave the same figures as the run of 031d31b
 before it. The datasheet (doc/datasheet.rst) gives the figures with their conditions, the typical curves and the
