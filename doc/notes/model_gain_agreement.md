@@ -35,3 +35,7 @@ of the levels at the same setting (printed as tone_over_step_gain).
 With the three fixes the refit of the same runs gave 0.090 / 0.103 / 0.118 dB at worst, and the clean-clone
 sign-off run of ba048f8, which runs the whole bench anew, gave 0.090 / 0.102 / 0.120 dB at tt / ss_cold / ff_hot,
 with the tone and the levels giving gains apart by 0.994 / 1.007 / 0.985.
+
+Not checked yet: the model runs at a fixed 10 ps step, and no run with the step halved has been recorded, so the
+model's own figures are not yet shown settled to the 0.3 % that the transistor gains are (doc/notes,
+sim_charge_tolerance, for those).
