@@ -65,7 +65,7 @@ canceller: deps all
 
 # five tone periods at every corner, 1 MHz bins; too long for CI
 sfdr-long: deps all
-	signoff sim signoff/fultap.toml sfdr --at periods=5
+	signoff sim signoff/fultap.toml sfdr_long --at periods=5
 
 # ---------------------------------------------------------------------------
 # Records

@@ -13,9 +13,7 @@ FULTAP canceller off then on through the bench channel
 * sets codes and channel after characterising the tap at the same corner; the
 * values here serve a hand run at typical.
 
-.param tswitch1 = 111.875n
 .param tstop    = 178.75n
-.param code0b=9  code1b=26  code2b=-22  code3b=-2
 
 * channel paths: transconductance per side and line delay
 .param gpath1 = 2.0e-4

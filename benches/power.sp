@@ -4,10 +4,11 @@ FULTAP whole-macro power from both supplies
 * ---------------------------------------------------------------------------
 
 .include macro_bench.sp
+.include settings.sp
 .include dut_macro.sp
 
 * four taps active at mixed codes and delays
-.param code0a=9  code1a=26  code2a=-22  code3a=-2
+.param code0=9  code1=26  code2=-22  code3=-2
 .param tstop = 93.125n
 
 .tran 20p {tstop} 0 {tmax}

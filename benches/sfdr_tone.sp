@@ -3,6 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .include benches/macro_bench.sp
+.include benches/settings.sp
 .include benches/dut_onetap.sp
 
 * ===========================================================================
@@ -13,8 +14,8 @@
 * after 65 ns of settling puts every harmonic of 5 MHz on a bin; make
 * sfdr-long records five.
 
-.param code0a   = 31
-.param dsel0a   = 2
+.param code0    = 31
+.param dsel0    = 2
 .param tsettle  = 65n
 .param periods  = 1
 

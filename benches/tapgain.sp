@@ -9,10 +9,8 @@ FULTAP full-scale gain of tap 0 from one tone
 * ===========================================================================
 * Settings
 * ===========================================================================
-* The trim benches set the trim stages and switch times; these serve a hand
-* run at trim 8.
+* The trim benches write the stage schedule of tap 0 at +31 and its trims.
 
-.param code0a=31 code0b=31 code0c=31
 .param tstop = 127.5n
 
 .tran 20p {tstop} 0 {tmax}

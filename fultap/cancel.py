@@ -53,7 +53,7 @@ def code_settings(pick):
     for tap, (delay, code) in enumerate(zip(pick.delay_codes, pick.weight_codes)):
         values[f"dsel{tap}"] = delay
         values[f"code{tap}"] = [0, code]
-    return schedule.overrides(PLAN, values)
+    return schedule.settings(PLAN, values)
 
 
 # ---------------------------------------------------------------------------
@@ -93,8 +93,9 @@ def main():
     print(f"channel_z_ohm = {abs(z):.2f}")
     print(f"channel_z_deg = {math.degrees(cmath.phase(z)):.3f}")
 
-    overrides = code_settings(picked) + channel_settings(model.CHANNEL_A, gain_fs, latency_ns, z)
-    ngspice.run("benches/canceller.sp", folder, "canceller", overrides)
+    overrides, sources = code_settings(picked)
+    overrides += channel_settings(model.CHANNEL_A, gain_fs, latency_ns, z)
+    ngspice.run("benches/canceller.sp", folder, "canceller", overrides, extra=sources)
     off, on = cancellation(folder / "canceller.txt")
     print(f"off_gain = {abs(off):.5f}")
     print(f"on_gain = {abs(on):.6f}")

@@ -22,9 +22,10 @@ REFERENCE = "reference"
 def gain(folder, setting):
     name, method, reltol, chgtol, step = setting
     plan = schedule.plan([])
-    settings = schedule.overrides(plan, {"code0": 31, "dsel0": 0, "trim0": 8}) + [("tmax", step)]
+    overrides, sources = schedule.settings(plan, {"code0": 31, "dsel0": 0, "trim0": 8})
     options = f"method={method} reltol={reltol} chgtol={chgtol}"
-    ngspice.run("benches/tapgain.sp", folder / name, "tapgain", settings, options=options)
+    ngspice.run("benches/tapgain.sp", folder / name, "tapgain", overrides + [("tmax", step)], options=options,
+                extra=sources)
     return tapgain.measure(folder / name / "tapgain.txt", plan.windows)[0].gain
 
 

@@ -55,17 +55,17 @@ def component(time, value, frequency, start, periods=1):
     return 2.0 * np.mean(sampled * np.exp(-2j * math.pi * frequency * grid))
 
 
-def fit(time, value, frequency, start, duration, average=0.0, third=False):
+def fit(time, value, frequency, start, duration, average=0.0, third=False, drift=False):
     """Complex amplitude of the tone by a least-squares fit over any window.
 
     Fits A cos + B sin + C to the resampled waveform, so a window shorter than
     a period still gives amplitude and phase. Windows of whole clock frames
     keep the sampled-data images and interleaving spurs out of the fit.
     """
-    return fit_with_offset(time, value, frequency, start, duration, average, third)[0]
+    return fit_with_offset(time, value, frequency, start, duration, average, third, drift)[0]
 
 
-def fit_with_offset(time, value, frequency, start, duration, average=0.0, third=False):
+def fit_with_offset(time, value, frequency, start, duration, average=0.0, third=False, drift=False):
     """The tone's complex amplitude and the constant C of the same fit.
 
     With average > 0 each point is the mean of the waveform over the average
@@ -75,7 +75,8 @@ def fit_with_offset(time, value, frequency, start, duration, average=0.0, third=
     values. With third, the tone's third harmonic gets its own terms: over a
     third of a period a harmonic 60 dB down moves the amplitude by 0.3 % when
     left out, but the extra terms also magnify what is left of a settling
-    transient, so only steady waveforms take them.
+    transient, so only steady waveforms take them. With drift, a straight
+    line joins the constant: a figure that moves when it does was not settled.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -97,8 +98,21 @@ def fit_with_offset(time, value, frequency, start, duration, average=0.0, third=
     columns = [np.cos(phase), np.sin(phase), np.ones_like(grid)]
     if third:
         columns += [np.cos(3 * phase), np.sin(3 * phase)]
+    if drift:
+        columns.append((grid - (low + high) / 2) / (high - low))
     (a, b, c, *_), *_ = np.linalg.lstsq(np.column_stack(columns), sampled, rcond=None)
     return complex(a, -b), float(c)
+
+
+def settling_checks(time, value, reference, frequency, start, stop, average, shift):
+    """value over reference at the tone in a window, with the window moved
+    shift earlier, and with a drift term in the value's fit; the three ratios."""
+    def ratio(low, high, drift=False):
+        tone_in = fit(time, reference, frequency, low, high - low, average)
+        if abs(tone_in) == 0:
+            raise MeasureError(f"no reference tone from {low:.4g} s")
+        return fit(time, value, frequency, low, high - low, average, drift=drift) / tone_in
+    return ratio(start, stop), ratio(start - shift, stop - shift), ratio(start, stop, drift=True)
 
 
 def delay_of(reference, response, frequency):

@@ -20,10 +20,10 @@ CODES = [0, 4]
 def main():
     folder = Path(ngspice.environment()["SIGNOFF_DIR"])
     plan = schedule.plan(["delay"], schedule.SHORT_WINDOW)
-    settings = schedule.overrides(plan, {"dsel0": CODES, "code0": 31})
+    overrides, sources = schedule.settings(plan, {"dsel0": CODES, "code0": 31})
     for name, tcq in BRACKET.items():
         run = folder / name
-        ngspice.run("benches/delay.sp", run, "windows", settings + [("tcq", tcq)])
+        ngspice.run("benches/tap.sp", run, "windows", overrides + [("tcq", tcq)], extra=sources)
         count, bad, overlaps, _, _ = delay.windows(run / delay.GATE_FILE, plan.windows)
         print(f"frames_{name} = {count}")
         print(f"bad_frames_{name} = {bad}")

@@ -1,6 +1,6 @@
-FULTAP tap delay against delay code, one tap at full scale
+FULTAP one tap through its delay codes and weights
 * ---------------------------------------------------------------------------
-* delay.sp    Tap 0 delay for codes 0 to 4 in one run
+* tap.sp    Tap 0 stages for delay, spectrum and model agreement
 * ---------------------------------------------------------------------------
 
 .include macro_bench.sp
@@ -9,14 +9,11 @@ FULTAP tap delay against delay code, one tap at full scale
 * ===========================================================================
 * Settings
 * ===========================================================================
-* Tap 0 runs at +31 and trim 8 and takes delay code k in stage k; the other
-* three delay cells load TX and the idle DACs load the summing nodes. Each stage
-* settles 35 ns after its code change and measures over 62.5 ns.
+* The tap bench writes the stage schedule: tap 0 through delay codes 0 to 4
+* at +31, then two smaller weights; the other three delay cells load TX and
+* the idle DACs load the summing nodes.
 
-.param tswitch1 = 127.5n  tswitch2 = 225n  tswitch3 = 322.5n  tswitch4 = 420n
-.param tstop    = 517.5n
-.param dsel0a=0  dsel0b=1  dsel0c=2  dsel0d=3  dsel0e=4
-.param code0a=31 code0b=31 code0c=31 code0d=31 code0e=31
+.param tstop = 820n
 
 .tran 20p {tstop} 0 {tmax}
 
@@ -42,8 +39,8 @@ rusage all
 let outd  = v(outp) - v(outn)
 let txd   = v(genp) - v(genn)
 let holdd = v(xdut.xtap0.holdp) - v(xdut.xtap0.holdn)
-wrdata delay_wave outd txd holdd
-wrdata delay_gates v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4)
+wrdata tap_wave outd txd holdd
+wrdata tap_gates v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4)
 + v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4)
 + v(xdut.r0_0) v(xdut.r0_1) v(xdut.r0_2) v(xdut.r0_3) v(xdut.r0_4)
 .endc

@@ -1,0 +1,157 @@
+# ===========================================================================
+# tap.py    Tap bench: delay, spectrum and model agreement of one tap
+# ===========================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from fultap import blocks, delay, model_run, ngspice, schedule, sfdr, tone
+
+TONE_HZ = 5e6
+FULL_SCALE = 31
+CODES = 5
+
+# Stage 0 holds delay code 0 for one whole tone period, the spectrum's
+# record; codes 1 to 4 follow at full scale, then -16 (the LSB unit's gates
+# at VCM, across the major carry) and +13 at code 4.
+WEIGHTS = (-16, 13)
+PLAN = schedule.plan(["delay"] * (CODES - 1) + ["code"] * len(WEIGHTS), first=schedule.TONE_PERIOD)
+VALUES = {"dsel0": [0, 1, 2, 3, 4], "code0": [FULL_SCALE] * CODES + list(WEIGHTS)}
+STAGE_NAMES = [f"delay{code}" for code in range(CODES)] + [f"weight{weight:+d}" for weight in WEIGHTS]
+
+
+def measure_windows(plan=PLAN):
+    """Every stage's fit window: its last 20 clock periods, the same length for every stage."""
+    return [(stop - schedule.WINDOW, stop) for _, stop in plan.windows]
+
+
+# ---------------------------------------------------------------------------
+# Stage gains
+# ---------------------------------------------------------------------------
+
+def stage_gains(time, transmit, out, windows):
+    """OUT over TX at the tone in each window, the same fit for transistors and model."""
+    return [tone.settling_checks(time, out, transmit, TONE_HZ, start, stop, schedule.FRAME, schedule.FRAME)[0]
+            for start, stop in windows]
+
+
+def settling_moves(time, transmit, out, windows):
+    """Largest move of the stage gains, in percent, and of the delays, in ns,
+    when each window starts one ring turn earlier or a drift term joins the fit."""
+    gain_move, delay_move = 0.0, 0.0
+    for start, stop in windows:
+        base, *others = tone.settling_checks(time, out, transmit, TONE_HZ, start, stop, schedule.FRAME, schedule.FRAME)
+        for other in others:
+            gain_move = max(gain_move, 100 * abs(abs(other) / abs(base) - 1))
+            delay_move = max(delay_move, abs(np.angle(other / base)) / (2 * math.pi * TONE_HZ) * 1e9)
+    return gain_move, delay_move
+
+
+def model_stages(plan, values):
+    """The deck's per-stage settings of tap 0 as model stages; taps 1 to 3 idle at code 0."""
+    table = schedule.per_stage(values, len(plan.windows))
+    starts = [0.0] + [switch * 1e9 for switch in plan.switches]
+    return [(start, [table["dsel0"][n], 1, 2, 3], [table["code0"][n], 0, 0, 0], [8, 8, 8, 8])
+            for n, start in enumerate(starts)]
+
+
+def agreement(model, transistor):
+    """Model over transistor gain per stage: magnitude in dB and phase in degrees (model ahead positive)."""
+    magnitudes, phases = [], []
+    for number, (simulated, modelled) in enumerate(zip(transistor, model)):
+        if abs(simulated) == 0 or abs(modelled) == 0:
+            raise tone.MeasureError(f"stage {number}: no tone at OUT")
+        ratio = modelled / simulated
+        if math.cos(np.angle(ratio)) < 0:
+            raise tone.MeasureError(f"stage {number}: model and transistors differ in sign")
+        magnitudes.append(20 * math.log10(abs(ratio)))
+        phases.append(math.degrees(np.angle(ratio)))
+    return magnitudes, phases
+
+
+# ---------------------------------------------------------------------------
+# Transistor run
+# ---------------------------------------------------------------------------
+
+def spectrum_record(time, out, plan=PLAN):
+    """OUT over stage 0's whole tone period, the code-0 spectrum."""
+    start, stop = plan.windows[0]
+    if stop - start < schedule.TONE_PERIOD - 1e-12:
+        raise tone.MeasureError("stage 0 holds less than one tone period")
+    inside = (time >= stop - schedule.TONE_PERIOD - 1e-9) & (time <= stop + 1e-15)
+    return time[inside], out[inside]
+
+
+def transistor_figures(folder, plan=PLAN):
+    """Figure lines of the one-tap run and its stage gains."""
+    folder = Path(folder)
+    time, (out, transmit, hold) = tone.read_columns(folder / delay.WAVE_FILE, 3)
+    windows = measure_windows(plan)
+    delay_windows = windows[:CODES]
+    count, bad, overlaps, bottom, release = delay.windows(folder / delay.GATE_FILE, plan.windows[:CODES])
+    lines = [f"window_frames = {count}", f"window_bad_frames = {bad}", f"window_overlaps = {overlaps}"]
+
+    gains = stage_gains(time, transmit, out, windows)
+    delays = [tone.delay_of(1.0, gain, TONE_HZ) for gain in gains[:CODES]]
+    if abs(delays[0]) > 0.25 / TONE_HZ:
+        raise tone.MeasureError(f"code 0 delay {delays[0] * 1e9:.2f} ns: the tap output is inverted")
+    for name, gain in zip(STAGE_NAMES, gains):
+        lines.append(f"gain_{name}_db = {20 * math.log10(abs(gain)):.4f}")
+    for code, value in enumerate(delays):
+        lines.append(f"delay{code}_ns = {value * 1e9:.4f}")
+    for code in range(1, CODES):
+        lines.append(f"step{code}_error_ns = {(delays[code] - delays[0] - code * schedule.PERIOD) * 1e9:.4f}")
+    lines.append(f"droop_db = {delay.droop_db([abs(gain) for gain in gains[:CODES]]):.4f}")
+
+    gain_move, delay_move = settling_moves(time, transmit, out, windows)
+    lines.append(f"settling_gain_move_pct = {gain_move:.4f}")
+    lines.append(f"settling_delay_move_ns = {delay_move:.4f}")
+
+    beta_gain, beta = delay.hold_pole(time, hold, transmit, bottom, release, delay_windows)
+    lines.append(f"hold_gain = {beta_gain:.4f}")
+    lines.append(f"hold_beta = {beta:.4f}")
+
+    record_time, record = spectrum_record(time, out, plan)
+    spectrum = sfdr.figures(record_time, record)
+    lines += [f"spectrum_{key} = {value:.6g}" for key, value in spectrum.items() if key != "sfdr_db"]
+
+    # no delay figure unless every frame has its windows
+    if bad == 0 and overlaps == 0:
+        lines.append(f"delay_error_ns = {delay.delay_error(delays) * 1e9:.4f}")
+    lines.append(f"sfdr_db = {spectrum['sfdr_db']:.3f}")
+    return lines, gains
+
+
+def model_gains(folder, parameters, plan=PLAN, values=VALUES):
+    time, transmit, out, _ = model_run.run(folder, "model_tap", parameters, model_stages(plan, values),
+                                           plan.stop * 1e9 + 2)
+    return stage_gains(time, transmit, out, measure_windows(plan))
+
+
+def main():
+    folder = Path(ngspice.environment()["SIGNOFF_DIR"])
+    found = blocks.characterise(folder, stages=blocks.TRIM8_STAGES)
+    print("\n".join(blocks.report(found)))
+    parameters = folder / "model_parameters.txt"
+    blocks.write_parameters(parameters, found.gm, found.tia, found.fits)
+    modelled = model_gains(folder, parameters)
+
+    overrides, sources = schedule.settings(PLAN, VALUES)
+    ngspice.run("benches/tap.sp", folder, "tap", overrides, extra=sources)
+    lines, simulated = transistor_figures(folder)
+
+    magnitudes, phases = agreement(modelled, simulated)
+    for name, model_gain, tap_gain, magnitude, phase in zip(STAGE_NAMES, modelled, simulated, magnitudes, phases):
+        lines.append(f"model_gain_{name} = {abs(model_gain):.5f}")
+        lines.append(f"tap_gain_{name} = {abs(tap_gain):.5f}")
+        lines.append(f"model_error_{name}_db = {magnitude:.4f}")
+        lines.append(f"model_phase_{name}_deg = {phase:.3f}")
+    lines.append(f"model_error_db = {max(abs(value) for value in magnitudes):.4f}")
+    lines.append(f"model_phase_error_deg = {max(abs(value) for value in phases):.3f}")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    ngspice.command_main(main, "tap", tone.MeasureError, blocks.BlockError, model_run.ModelError)
