@@ -116,12 +116,11 @@ flow: deps
 logic: rtl
 	SIGNOFF_DIR=build/logic $(PYTHON) -m fultap.logic
 
-# trim law of the production procedure, from the trim benches at ss_cold
+# trim law of the production procedure, from the trim range bench at ss_cold
 trim-law: deps all layout
-	signoff sim signoff/fultap.toml trimrange trimcarry --corner ss_cold -j 2 --out build/records/trim-law
+	signoff sim signoff/fultap.toml trimrange --corner ss_cold --out build/records/trim-law
 	$(PYTHON) -m fultap.trim_range join fultap/trim_law.txt \
-	    build/records/trim-law/spec/trimrange/ss_cold/trim_law.txt \
-	    build/records/trim-law/spec/trimcarry/ss_cold/trim_law.txt
+	    build/records/trim-law/spec/trimrange/ss_cold/trim_law.txt
 
 test: deps all
 	$(PYTHON) -m pytest -q tests

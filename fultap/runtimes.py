@@ -4,6 +4,11 @@
 """Sums the time of every run of a sign-off run, bench by bench.
 
     python3 -m fultap.runtimes build/signoff/fultap/spec [more spec folders]
+    python3 -m fultap.runtimes --under build/signoff
+
+With --under, every spec folder below the given folder is read (the
+configurations' rows and the planted faults' reruns), and the total of all
+of them closes the output.
 
 signoff gives each run a folder BENCH/CORNER (BENCH/CORNER_sample_N for a
 mismatch sample). It writes the netlist there first and the post-processing
@@ -66,12 +71,26 @@ def table(entries):
     return "\n".join(lines)
 
 
+def spec_folders(top):
+    """Every folder named spec below top, in name order."""
+    found = sorted(path for path in Path(top).rglob("spec") if path.is_dir())
+    if not found:
+        raise RuntimeFolderError(f"{top}: no spec folders below it")
+    return found
+
+
 def main(argv):
-    if len(argv) < 1:
-        sys.exit("usage: python3 -m fultap.runtimes SPEC_FOLDER [SPEC_FOLDER ...]")
+    if len(argv) < 1 or argv == ["--under"]:
+        sys.exit("usage: python3 -m fultap.runtimes SPEC_FOLDER [SPEC_FOLDER ...] | --under FOLDER")
     try:
-        for folder in argv:
-            print(f"{folder}\n\n{table(benches(folder))}\n")
+        folders = spec_folders(argv[1]) if argv[0] == "--under" else [Path(name) for name in argv]
+        total, runs = 0.0, 0
+        for folder in folders:
+            entries = benches(folder)
+            total += sum(entry.minutes for entry in entries)
+            runs += sum(entry.runs for entry in entries)
+            print(f"{folder}\n\n{table(entries)}\n")
+        print(f"all runs: {runs}, {total:.1f} core-minutes")
     except RuntimeFolderError as error:
         sys.exit(f"runtimes: {error}")
 

@@ -49,6 +49,11 @@ def settling_moves(time, transmit, out, windows):
     return gain_move, delay_move
 
 
+def weight_delay_shift(gain, weight, full_scale):
+    """Delay of a smaller weight's stage behind the full-scale stage at the same delay code."""
+    return tone.delay_of(full_scale, gain * math.copysign(1, weight), TONE_HZ)
+
+
 def model_stages(plan, values):
     """The deck's per-stage settings of tap 0 as model stages; taps 1 to 3 idle at code 0."""
     table = schedule.per_stage(values, len(plan.windows))
@@ -104,6 +109,8 @@ def transistor_figures(folder, plan=PLAN):
     for code in range(1, CODES):
         lines.append(f"step{code}_error_ns = {(delays[code] - delays[0] - code * schedule.PERIOD) * 1e9:.4f}")
     lines.append(f"droop_db = {delay.droop_db([abs(gain) for gain in gains[:CODES]]):.4f}")
+    for weight, gain in zip(WEIGHTS, gains[CODES:]):
+        lines.append(f"weight{weight:+d}_delay_shift_ns = {weight_delay_shift(gain, weight, gains[CODES - 1]) * 1e9:.4f}")
 
     gain_move, delay_move = settling_moves(time, transmit, out, windows)
     lines.append(f"settling_gain_move_pct = {gain_move:.4f}")

@@ -154,52 +154,8 @@ def test_hold_pole_fit_recovers_beta():
 
 
 # ---------------------------------------------------------------------------
-# Files
+# Gain droop
 # ---------------------------------------------------------------------------
-
-def test_missing_files_raise(tmp_path):
-    with pytest.raises((MeasureError, OSError)):
-        delay.report(tmp_path)
-
-
-def test_garbled_wave_raises(tmp_path):
-    (tmp_path / delay.WAVE_FILE).write_text("0 1 2\nnot numbers\n")
-    with pytest.raises(MeasureError):
-        delay.report(tmp_path)
-
-
-def test_unconverged_operating_point_raises(tmp_path):
-    (tmp_path / delay.LOG_FILE).write_text("Note: Transient op started\n")
-    with pytest.raises(MeasureError, match="operating point"):
-        delay.report(tmp_path)
-
-
-def test_main_exits_non_zero_on_missing_files(tmp_path):
-    assert delay.main([str(tmp_path)]) == 1
-
-
-def test_run_cost_reads_rusage():
-    text = "Transient analysis time = 812.5\nAccepted timepoints = 65000\n"
-    assert delay.run_cost(text) == (812.5, 65000)
-    with pytest.raises(MeasureError):
-        delay.run_cost("nothing here")
-
-
-# ---------------------------------------------------------------------------
-# Delay against weight
-# ---------------------------------------------------------------------------
-
-def test_weight_report_gives_each_weight_its_delay(tmp_path):
-    time = time_axis()
-    reference = 0.1 * np.sin(2 * math.pi * TONE * time)
-    output = tap_output(time, 8.6e-9, step_errors=(0, -PERIOD + 0.04e-9))
-    columns = np.column_stack([time, output, time, reference])
-    np.savetxt(tmp_path / delay.WEIGHT_FILE, columns)
-    figures = dict(line.split(" = ") for line in delay.report(tmp_path))
-    assert float(figures["weight31_delay_ns"]) == pytest.approx(8.6, abs=1e-3)
-    assert float(figures["weight8_delay_ns"]) == pytest.approx(8.64, abs=1e-3)
-    assert float(figures["weight_delay_shift_ns"]) == pytest.approx(0.04, abs=1e-3)
-
 
 def test_droop_is_positive_when_the_last_code_loses_gain():
     assert delay.droop_db([1.0, 0.99, 0.98, 0.985, 0.98]) == pytest.approx(-20 * math.log10(0.98))

@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from fultap.runtimes import RuntimeFolderError, benches, run_minutes, table
+from fultap.runtimes import RuntimeFolderError, benches, main, run_minutes, table
 
 
 def make_run(folder, start, seconds):
@@ -55,3 +55,17 @@ def test_bench_without_runs_fails(tmp_path):
     (tmp_path / "delay").mkdir()
     with pytest.raises(RuntimeFolderError):
         benches(tmp_path)
+
+
+def test_under_reads_every_spec_folder_and_totals(tmp_path, capsys):
+    make_run(tmp_path / "fultap" / "spec" / "tap" / "tt", 0.0, 600.0)
+    make_run(tmp_path / "fultap" / "faults" / "slip" / "spec" / "model" / "tt", 0.0, 120.0)
+    main(["--under", str(tmp_path)])
+    printed = capsys.readouterr().out
+    assert printed.strip().endswith("all runs: 2, 12.0 core-minutes")
+    assert "| tap | 1 | 10.0 |" in printed and "| model | 1 | 2.0 |" in printed
+
+
+def test_under_without_spec_folders_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        main(["--under", str(tmp_path)])

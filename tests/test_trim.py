@@ -4,7 +4,7 @@
 
 import pytest
 
-from fultap import trim, trim_range
+from fultap import tone, trim, trim_range
 
 # 2 % steps, one of 3 % below the carry
 POINTS = {0: 0.83, 7: 0.97, 8: 1.0, 9: 1.02, 15: 1.14}
@@ -112,7 +112,7 @@ def test_carry_steps_keep_their_side():
     result = figures(trim_range.carry_figures({7: 0.98, 8: 1.0, 9: 1.03}, points))
     assert result["carry_dnl_below"] == pytest.approx(0.0, abs=1e-4)
     assert result["carry_dnl_above"] == pytest.approx(0.5, abs=1e-4)
-    assert result["carry_dnl_max"] == pytest.approx(0.5, abs=1e-4)
+    assert result["carry_dnl_steps"] == pytest.approx(0.5, abs=1e-4)
 
 
 def test_law_mismatch():
@@ -132,3 +132,23 @@ def test_joined_law(tmp_path):
     assert trim_range.command(["join", str(out), str(tmp_path / "carry.txt")]) == 1
     (tmp_path / "bad.txt").write_text("8 one\n")
     assert trim_range.command(["join", str(out), str(tmp_path / "range.txt"), str(tmp_path / "bad.txt")]) == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_model_trims_take_the_worst_in_either_order(order):
+    codes = (0, 15)[::order]
+    model = {0: 0.85 * 10 ** (0.05 / 20), 15: 1.13 * 10 ** (-0.15 / 20)}
+    transistor = {0: 0.85, 15: 1.13}
+    result = figures(trim_range.model_figures(model, transistor, codes))
+    assert result["model_error_trim0_db"] == pytest.approx(0.05, abs=1e-4)
+    assert result["model_error_trim15_db"] == pytest.approx(-0.15, abs=1e-4)
+    assert result["model_error_db"] == pytest.approx(0.15, abs=1e-4)
+
+
+def test_model_trims_without_a_tone_fail():
+    with pytest.raises(tone.MeasureError):
+        trim_range.model_figures({0: 0.9, 15: 1.1}, {0: 0.0, 15: 1.1})
+
+
+def test_range_bench_takes_no_mode():
+    assert trim_range.command(["carry"]) == 2
