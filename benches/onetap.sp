@@ -2,7 +2,7 @@
 * onetap.sp    One tap of the macro, three loading delay cells
 * ---------------------------------------------------------------------------
 
-.include ../cells/fultap_top.sp
+.include ../cells/fultap_core.sp
 
 * ===========================================================================
 * Idle DAC
@@ -77,35 +77,21 @@ Cw_vcm    VCM    VSSA  120f
 + TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3
 
 * ===========================================================================
-* Bias, TIA and clocking
+* Core and the tap under test
 * ===========================================================================
+* The idle taps' release drivers are left out: their windows never reach a
+* DAC here, and they would cost as much simulation as the tap itself.
 
-XBIAS   VDDA VSSA IB0 IB1 IB2 IB3 IBT VCM VOCM  fultap_bias
-XTIA    VDDA VSSA SUMP SUMN OUTP OUTN VOCM IBT  fultap_tia
-XCKBUF  VDDD VSSD CK CKI CKBI CKL  fultap_ckbuf
+XCORE  VDDA VSSA VDDD VSSD TXP TXN SUMP SUMN OUTP OUTN CK RSTN
++      DSEL0_0 DSEL0_1 DSEL0_2 DSEL1_0 DSEL1_1 DSEL1_2 DSEL2_0 DSEL2_1 DSEL2_2 DSEL3_0 DSEL3_1 DSEL3_2
++      VCM IB0 IB1 IB2 IB3 CKI T0 T1 T2 T3 T4 B0 B1 B2 B3 B4 RST CON
++      REL0 REL1 REL2 REL3 REL4 REL5 REL6 REL7 REL8 REL9 REL10 REL11 REL12 REL13 REL14 REL15 REL16 REL17 REL18 REL19
++      fultap_core
 
-* phase generator, co-simulated
-XPHASE  CKL RSTN
-+       DSEL0_0 DSEL0_1 DSEL0_2 DSEL1_0 DSEL1_1 DSEL1_2 DSEL2_0 DSEL2_1 DSEL2_2 DSEL3_0 DSEL3_1 DSEL3_2
-+       TRK0 TRK1 TRK2 TRK3 TRK4
-+       REL0 REL1 REL2 REL3 REL4 REL5 REL6 REL7 REL8 REL9 REL10 REL11 REL12 REL13 REL14 REL15 REL16 REL17 REL18 REL19
-+       fultap_phase_cosim
-
-* switch drivers: the shared windows and those of tap 0 alone
-XWIN    VDDD VSSD CKI CKBI TRK0 TRK1 TRK2 TRK3 TRK4 T0 T1 T2 T3 T4 B0 B1 B2 B3 B4 RST CON  fultap_drv_windows
-XREL0   VDDD VSSD CKI REL0 REL1 REL2 REL3 REL4 TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3
-+       R0_0 R0_1 R0_2 R0_3 R0_4 TR0_0 TR0_1 TR0_2 TR0_3 TRB0_0 TRB0_1 TRB0_2 TRB0_3
-+       fultap_drv_tap
-
-* ===========================================================================
-* Tap under test
-* ===========================================================================
-
-XTAP0  VDDA VSSA VDDD VSSD TXP TXN SUMP SUMN VCM IB0
-+       T0 T1 T2 T3 T4 B0 B1 B2 B3 B4 R0_0 R0_1 R0_2 R0_3 R0_4 RST CON
-+       TR0_0 TR0_1 TR0_2 TR0_3 TRB0_0 TRB0_1 TRB0_2 TRB0_3
-+       CODE0_0 CODE0_1 CODE0_2 CODE0_3 CODE0_4 CODE0_5
-+       fultap_tap
+XTAP0  VDDA VSSA VDDD VSSD TXP TXN SUMP SUMN VCM IB0 CKI
++      T0 T1 T2 T3 T4 B0 B1 B2 B3 B4 RST CON REL0 REL1 REL2 REL3 REL4
++      TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 CODE0_0 CODE0_1 CODE0_2 CODE0_3 CODE0_4 CODE0_5
++      fultap_lane
 
 * ===========================================================================
 * Loading delay cells and idle DACs
@@ -124,18 +110,5 @@ XREF2   IB2 IB2 VDDA VDDA  sg13_lv_pmos  w=8u  l=1u  ng=2  ad=2.32p  as=2.32p  p
 XIDLE2  VDDA VSSA VCM SUMN SUMP IB2  fultap_onetap_idle
 XREF3   IB3 IB3 VDDA VDDA  sg13_lv_pmos  w=8u  l=1u  ng=2  ad=2.32p  as=2.32p  pd=16.58u  ps=16.58u
 XIDLE3  VDDA VSSA VCM SUMN SUMP IB3  fultap_onetap_idle
-
-* ===========================================================================
-* Wire loads
-* ===========================================================================
-* 0.2 fF/um: TX and summing buses along four taps (200 um), clock spine
-* into the drivers (150 um)
-
-Cw_txp   TXP   VSSA  40f
-Cw_txn   TXN   VSSA  40f
-Cw_sump  SUMP  VSSA  40f
-Cw_sumn  SUMN  VSSA  40f
-Cw_cki   CKI   VSSD  30f
-Cw_ckbi  CKBI  VSSD  30f
 
 .ends fultap_onetap
