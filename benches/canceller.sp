@@ -3,8 +3,8 @@ FULTAP canceller off then on through the bench channel
 * canceller.sp    Whole canceller off, then on, through a two-path channel
 * ---------------------------------------------------------------------------
 
-.include macro_bench.sp
-.include dut_macro.sp
+.include benches/macro_bench.sp
+.include benches/dut_macro.sp
 
 * ===========================================================================
 * Run settings

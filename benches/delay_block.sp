@@ -6,7 +6,7 @@ FULTAP delay cell of tap 0 with its drivers and the phase generator
 * steps between two levels once per ring turn) and the DSEL and TRIM sources
 * of tap 0, one level per stage, and sets cdac and tstop.
 
-.include onetap.sp
+.include benches/onetap.sp
 
 .option rshunt=1e9 xtrtol=7
 .option klu method=trap reltol=1e-3 chgtol=1e-16

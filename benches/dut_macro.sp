@@ -2,7 +2,7 @@
 * dut_macro.sp    The whole macro as the device under test
 * ---------------------------------------------------------------------------
 
-.include ../cells/fultap_top.sp
+.include cells/fultap_top.sp
 
 XDUT vdda 0 vddd 0 txp txn sump sumn outp outn ck rstn
 + dsel0_0 dsel0_1 dsel0_2 dsel1_0 dsel1_1 dsel1_2 dsel2_0 dsel2_1 dsel2_2 dsel3_0 dsel3_1 dsel3_2

@@ -2,7 +2,7 @@
 * onetap.sp    One tap of the macro, three loading delay cells
 * ---------------------------------------------------------------------------
 
-.include ../cells/fultap_core.sp
+.include cells/fultap_core.sp
 
 * ===========================================================================
 * Idle DAC

@@ -3,9 +3,9 @@ FULTAP whole-macro power from both supplies
 * power.sp    Whole-macro supply power in normal operation
 * ---------------------------------------------------------------------------
 
-.include macro_bench.sp
-.include settings.sp
-.include dut_macro.sp
+.include benches/macro_bench.sp
+.include benches/settings.sp
+.include benches/dut_macro.sp
 
 * four taps active at mixed codes and delays
 .param code0=9  code1=26  code2=-22  code3=-2

@@ -3,8 +3,8 @@ FULTAP one tap through its delay codes and weights
 * tap.sp    Tap 0 stages for delay, spectrum and model agreement
 * ---------------------------------------------------------------------------
 
-.include macro_bench.sp
-.include dut_onetap.sp
+.include benches/macro_bench.sp
+.include benches/dut_onetap.sp
 
 * ===========================================================================
 * Settings

@@ -3,8 +3,8 @@ FULTAP full-scale gain of tap 0 from one tone
 * tapgain.sp    Full-scale gain of tap 0 from one 5 MHz tone
 * ---------------------------------------------------------------------------
 
-.include macro_bench.sp
-.include dut_onetap.sp
+.include benches/macro_bench.sp
+.include benches/dut_onetap.sp
 
 * ===========================================================================
 * Settings
