@@ -30,23 +30,50 @@ def measure_windows(plan=PLAN):
 # ---------------------------------------------------------------------------
 # Stage gains
 # ---------------------------------------------------------------------------
+# The stages at +31 share one output offset, which stage 0's whole tone
+# period fixes; the shorter windows then fit the tone alone. The weight
+# stages move the DAC's share of the offset and keep a fitted constant.
 
-def stage_gains(time, transmit, out, windows):
+def stage_constants(time, transmit, out, plan=PLAN, shared=CODES):
+    """OUT and TX constants of the first shared stages, from stage 0's window; None after them."""
+    start, stop = plan.windows[0]
+    constants = tuple(tone.fit_with_offset(time, wave, TONE_HZ, start, stop - start, schedule.FRAME)[1]
+                      for wave in (out, transmit))
+    return [constants] * shared + [None] * (len(plan.windows) - shared)
+
+
+def stage_ratio(time, transmit, out, start, stop, constants=None, drift=False):
+    """OUT over TX at the tone over one window."""
+    out_constant, transmit_constant = constants or (None, None)
+    reference = tone.fit(time, transmit, TONE_HZ, start, stop - start, schedule.FRAME, constant=transmit_constant)
+    if abs(reference) == 0:
+        raise tone.MeasureError(f"no transmit tone from {start:.4g} s")
+    return tone.fit(time, out, TONE_HZ, start, stop - start, schedule.FRAME, drift=drift,
+                    constant=out_constant) / reference
+
+
+def stage_gains(time, transmit, out, windows, constants=None):
     """OUT over TX at the tone in each window, the same fit for transistors and model."""
-    return [tone.settling_checks(time, out, transmit, TONE_HZ, start, stop, schedule.FRAME, schedule.FRAME)[0]
-            for start, stop in windows]
+    constants = constants or [None] * len(windows)
+    return [stage_ratio(time, transmit, out, start, stop, constant)
+            for (start, stop), constant in zip(windows, constants)]
 
 
-def settling_moves(time, transmit, out, windows):
-    """Largest move of the stage gains, in percent, and of the delays, in ns,
-    when each window starts one ring turn earlier or a drift term joins the fit."""
-    gain_move, delay_move = 0.0, 0.0
-    for start, stop in windows:
-        base, *others = tone.settling_checks(time, out, transmit, TONE_HZ, start, stop, schedule.FRAME, schedule.FRAME)
-        for other in others:
-            gain_move = max(gain_move, 100 * abs(abs(other) / abs(base) - 1))
-            delay_move = max(delay_move, abs(np.angle(other / base)) / (2 * math.pi * TONE_HZ) * 1e9)
-    return gain_move, delay_move
+def settling_moves(time, transmit, out, windows, constants=None):
+    """Largest moves of the stage gains, in percent, and of their delays, in ns:
+    between each window's first and last three ring turns ("shift"), and when
+    a drift term joins the full window's fit ("drift")."""
+    constants = constants or [None] * len(windows)
+    moves = {"shift": [0.0, 0.0], "drift": [0.0, 0.0]}
+    for (start, stop), constant in zip(windows, constants):
+        pairs = {"shift": (stage_ratio(time, transmit, out, start, stop - schedule.FRAME, constant),
+                           stage_ratio(time, transmit, out, start + schedule.FRAME, stop, constant)),
+                 "drift": (stage_ratio(time, transmit, out, start, stop, constant),
+                           stage_ratio(time, transmit, out, start, stop, constant, drift=True))}
+        for name, (first, second) in pairs.items():
+            moves[name][0] = max(moves[name][0], 100 * abs(abs(second) / abs(first) - 1))
+            moves[name][1] = max(moves[name][1], abs(np.angle(second / first)) / (2 * math.pi * TONE_HZ) * 1e9)
+    return moves
 
 
 def weight_delay_shift(gain, weight, full_scale):
@@ -98,7 +125,8 @@ def transistor_figures(folder, plan=PLAN):
     count, bad, overlaps, bottom, release = delay.windows(folder / delay.GATE_FILE, plan.windows[:CODES])
     lines = [f"window_frames = {count}", f"window_bad_frames = {bad}", f"window_overlaps = {overlaps}"]
 
-    gains = stage_gains(time, transmit, out, windows)
+    constants = stage_constants(time, transmit, out, plan)
+    gains = stage_gains(time, transmit, out, windows, constants)
     delays = [tone.delay_of(1.0, gain, TONE_HZ) for gain in gains[:CODES]]
     if abs(delays[0]) > 0.25 / TONE_HZ:
         raise tone.MeasureError(f"code 0 delay {delays[0] * 1e9:.2f} ns: the tap output is inverted")
@@ -112,9 +140,10 @@ def transistor_figures(folder, plan=PLAN):
     for weight, gain in zip(WEIGHTS, gains[CODES:]):
         lines.append(f"weight{weight:+d}_delay_shift_ns = {weight_delay_shift(gain, weight, gains[CODES - 1]) * 1e9:.4f}")
 
-    gain_move, delay_move = settling_moves(time, transmit, out, windows)
-    lines.append(f"settling_gain_move_pct = {gain_move:.4f}")
-    lines.append(f"settling_delay_move_ns = {delay_move:.4f}")
+    lines.append(f"offset_mv = {1e3 * constants[0][0]:.3f}")
+    for name, (gain_move, delay_move) in settling_moves(time, transmit, out, windows, constants).items():
+        lines.append(f"{name}_gain_move_pct = {gain_move:.4f}")
+        lines.append(f"{name}_delay_move_ns = {delay_move:.4f}")
 
     beta_gain, beta = delay.hold_pole(time, hold, transmit, bottom, release, delay_windows)
     lines.append(f"hold_gain = {beta_gain:.4f}")
@@ -134,7 +163,7 @@ def transistor_figures(folder, plan=PLAN):
 def model_gains(folder, parameters, plan=PLAN, values=VALUES):
     time, transmit, out, _ = model_run.run(folder, "model_tap", parameters, model_stages(plan, values),
                                            plan.stop * 1e9 + 2)
-    return stage_gains(time, transmit, out, measure_windows(plan))
+    return stage_gains(time, transmit, out, measure_windows(plan), stage_constants(time, transmit, out, plan))
 
 
 def main():

@@ -55,17 +55,17 @@ def component(time, value, frequency, start, periods=1):
     return 2.0 * np.mean(sampled * np.exp(-2j * math.pi * frequency * grid))
 
 
-def fit(time, value, frequency, start, duration, average=0.0, third=False, drift=False):
+def fit(time, value, frequency, start, duration, average=0.0, third=False, drift=False, constant=None):
     """Complex amplitude of the tone by a least-squares fit over any window.
 
     Fits A cos + B sin + C to the resampled waveform, so a window shorter than
     a period still gives amplitude and phase. Windows of whole clock frames
     keep the sampled-data images and interleaving spurs out of the fit.
     """
-    return fit_with_offset(time, value, frequency, start, duration, average, third, drift)[0]
+    return fit_with_offset(time, value, frequency, start, duration, average, third, drift, constant)[0]
 
 
-def fit_with_offset(time, value, frequency, start, duration, average=0.0, third=False, drift=False):
+def fit_with_offset(time, value, frequency, start, duration, average=0.0, third=False, drift=False, constant=None):
     """The tone's complex amplitude and the constant C of the same fit.
 
     With average > 0 each point is the mean of the waveform over the average
@@ -77,6 +77,10 @@ def fit_with_offset(time, value, frequency, start, duration, average=0.0, third=
     left out, but the extra terms also magnify what is left of a settling
     transient, so only steady waveforms take them. With drift, a straight
     line joins the constant: a figure that moves when it does was not settled.
+    A known constant (taken from a longer window of the same setting) is
+    subtracted instead of fitted: over a third of a period the constant and
+    the tone are nearly collinear, and a free constant moved the phase of a
+    62.5 ns window by up to 0.2 ns.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -95,13 +99,17 @@ def fit_with_offset(time, value, frequency, start, duration, average=0.0, third=
     else:
         sampled = np.interp(grid, time, value)
     phase = 2 * math.pi * frequency * grid
-    columns = [np.cos(phase), np.sin(phase), np.ones_like(grid)]
+    columns = [np.cos(phase), np.sin(phase)]
+    if constant is None:
+        columns.append(np.ones_like(grid))
+    else:
+        sampled = sampled - constant
     if third:
         columns += [np.cos(3 * phase), np.sin(3 * phase)]
     if drift:
         columns.append((grid - (low + high) / 2) / (high - low))
-    (a, b, c, *_), *_ = np.linalg.lstsq(np.column_stack(columns), sampled, rcond=None)
-    return complex(a, -b), float(c)
+    (a, b, *rest), *_ = np.linalg.lstsq(np.column_stack(columns), sampled, rcond=None)
+    return complex(a, -b), float(rest[0] if constant is None else constant)
 
 
 def settling_checks(time, value, reference, frequency, start, stop, average, shift):

@@ -102,11 +102,11 @@ def test_settled_stages_do_not_move_and_a_settling_tail_does():
     time = np.arange(0.0, PLAN.stop + 1e-9, 0.05e-9)
     transmit = 0.1 * np.sin(2 * math.pi * TONE * time)
     out = stage_wave(time, [1.0] * 7, [7e-9] * 7)
-    gain_move, delay_move = tap.settling_moves(time, transmit, out, tap.measure_windows())
-    assert gain_move < 0.01 and delay_move < 0.001
+    moves = tap.settling_moves(time, transmit, out, tap.measure_windows())
+    assert max(moves["shift"] + moves["drift"]) < 0.01
     tail = np.where(time > PLAN.switches[0], 0.02 * np.exp(-(time - PLAN.switches[0]) / 20e-9), 0.0)
-    gain_move, _ = tap.settling_moves(time, transmit, out + tail, tap.measure_windows()[1:2])
-    assert gain_move > 0.1
+    moves = tap.settling_moves(time, transmit, out + tail, tap.measure_windows()[1:2])
+    assert moves["shift"][0] > 0.1 and moves["drift"][0] > 0.1
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -185,3 +185,17 @@ def test_a_short_spectrum_stage_fails():
     time = np.arange(0.0, short.stop, 0.1e-9)
     with pytest.raises(tone.MeasureError, match="tone period"):
         tap.spectrum_record(time, np.zeros_like(time), short)
+
+
+def test_shared_stages_take_stage_0_offset_and_weights_their_own():
+    time = np.arange(0.0, PLAN.stop + 1e-9, 0.05e-9)
+    transmit = 0.1 * np.sin(2 * math.pi * TONE * time)
+    out = stage_wave(time, [1.0] * 7, [7e-9 + code * PERIOD for code in range(5)] + [19.5e-9] * 2) + 0.004
+    constants = tap.stage_constants(time, transmit, out)
+    assert [c is None for c in constants] == [False] * 5 + [True] * 2
+    assert constants[0][0] == pytest.approx(0.004, abs=2e-5)
+    gains = tap.stage_gains(time, transmit, out, tap.measure_windows(), constants)
+    assert tone.delay_of(1.0, gains[3], TONE) == pytest.approx(7e-9 + 3 * PERIOD, abs=2e-12)
+    wrong = [(0.0, 0.0)] * 7
+    moved = tap.stage_gains(time, transmit, out, tap.measure_windows(), wrong)
+    assert abs(tone.delay_of(1.0, moved[3], TONE) - tone.delay_of(1.0, gains[3], TONE)) > 1e-10
