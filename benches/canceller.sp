@@ -13,7 +13,7 @@ FULTAP canceller off then on through the bench channel
 * sets codes and channel after characterising the tap at the same corner; the
 * values here serve a hand run at typical.
 
-.param tstop    = 178.75n
+.param tstop    = 374.375n
 
 * channel paths: transconductance per side and line delay
 .param gpath1 = 2.0e-4

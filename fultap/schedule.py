@@ -17,7 +17,13 @@ START = 65e-9        # reset release, synchroniser, hold nodes and TIA out of th
 AFTER_CODE = 20e-9   # a weight change: the summing-node currents move within the TIA's settling
 AFTER_TRIM = 40e-9   # a trim change: segments switched under held samples upset OUT by 50 mV for 30 ns
 AFTER_DELAY = 35e-9  # a delay-code change: synchroniser, one ring turn, hold node
-SETTLE = {"start": START, "code": AFTER_CODE, "trim": AFTER_TRIM, "delay": AFTER_DELAY}
+# all four weights from 0 to the canceller's codes, for a whole-period fit of a
+# residual tone 35 dB below the channel: three ring turns. OUT's ring-turn
+# average came within a tenth of the residual tone 25.1 ns after the step at
+# tt and 31.7 ns at ss_cold, so a window one ring turn earlier still averages
+# only settled points (fultap/cancel.py, doc/notes/cancel_settling.md)
+AFTER_WEIGHTS = 3 * FRAME
+SETTLE = {"start": START, "code": AFTER_CODE, "trim": AFTER_TRIM, "delay": AFTER_DELAY, "weights": AFTER_WEIGHTS}
 
 # 20 clock periods, four interleaving frames, so images and path spurs drop out of the fit
 WINDOW = 20 * PERIOD

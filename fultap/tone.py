@@ -55,6 +55,15 @@ def component(time, value, frequency, start, periods=1):
     return 2.0 * np.mean(sampled * np.exp(-2j * math.pi * frequency * grid))
 
 
+def averaged(time, value, grid, average):
+    """value at each grid time, or with average > 0 its mean over the average
+    seconds centred there (trapezoids of the samples, exact between them)."""
+    if average <= 0:
+        return np.interp(grid, time, value)
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    return (np.interp(grid + average / 2, time, area) - np.interp(grid - average / 2, time, area)) / average
+
+
 def fit(time, value, frequency, start, duration, average=0.0, third=False, drift=False):
     """Complex amplitude of the tone by a least-squares fit over any window.
 
@@ -89,11 +98,7 @@ def fit_with_offset(time, value, frequency, start, duration, average=0.0, third=
         raise MeasureError("time is not monotonic")
     low, high = start + average / 2, stop - average / 2
     grid = low + (np.arange(2048) + 0.5) * (high - low) / 2048
-    if average > 0:
-        area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
-        sampled = (np.interp(grid + average / 2, time, area) - np.interp(grid - average / 2, time, area)) / average
-    else:
-        sampled = np.interp(grid, time, value)
+    sampled = averaged(time, value, grid, average)
     phase = 2 * math.pi * frequency * grid
     columns = [np.cos(phase), np.sin(phase), np.ones_like(grid)]
     if third:
@@ -113,6 +118,32 @@ def settling_checks(time, value, reference, frequency, start, stop, average, shi
             raise MeasureError(f"no reference tone from {low:.4g} s")
         return fit(time, value, frequency, low, high - low, average, drift=drift) / tone_in
     return ratio(start, stop), ratio(start - shift, stop - shift), ratio(start, stop, drift=True)
+
+
+def settling_time(time, value, frequency, switch, start, stop, average, fraction):
+    """Seconds after switch from which the waveform has settled, and the tone
+    and constant it settles to.
+
+    The tone and constant are fitted over start to stop (whole tone periods
+    once averaged), and extended back to switch; the waveform, averaged over
+    average seconds centred on each point, has settled from the last point
+    whose departure from them exceeds fraction of the tone's amplitude. Points
+    are centred from switch + average / 2 on, so no point mixes in the
+    waveform before the switch; 0 means settled from the first of them.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not switch <= start < stop:
+        raise MeasureError("the fit window must follow the switch")
+    tone, offset = fit_with_offset(time, value, frequency, start, stop - start, average)
+    if abs(tone) == 0:
+        raise MeasureError("no tone to settle to")
+    low, high = switch + average / 2, stop - average / 2
+    grid = np.linspace(low, high, max(2, int(round((high - low) / 0.05e-9)) + 1))
+    phase = 2 * math.pi * frequency * grid
+    departure = averaged(time, value, grid, average) - (tone.real * np.cos(phase) - tone.imag * np.sin(phase) + offset)
+    outside = np.flatnonzero(np.abs(departure) > fraction * abs(tone))
+    return (0.0 if outside.size == 0 else grid[outside[-1]] - switch), tone, offset
 
 
 def delay_of(reference, response, frequency):
