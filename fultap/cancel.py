@@ -29,8 +29,8 @@ FULL_SCALE = 31
 # gain moved 0.04 % and 0.02 % with the window one turn earlier still and 0.02 %
 # and 0.01 % with a drift term. Three frames were too few: the drift term,
 # nearly a copy of the tone over 0.16 of its period, moved the tt gain 0.13 %.
-# The stages' lengths and the switch are those of the three-frame off stage
-# from schedule.START, so the run is 374.375 ns (doc/notes/cancel_settling.md).
+# The switch stays where a three-frame off stage from schedule.START put it,
+# and the run is 374.375 ns (doc/notes/cancel_settling.md).
 OFF_WINDOW = schedule.WINDOW
 OFF_START = schedule.START - schedule.FRAME
 ON_WINDOW = schedule.TONE_PERIOD + schedule.FRAME

@@ -121,7 +121,9 @@ times as wide as load on TX for the other three, and the idle DACs as merged uni
 and power benches run the whole macro. The cancel bench runs the blocks at its own corner (the DAC alone, the TIA
 by AC and the delay cell with its drivers and the phase generator), sets the real-number model's parameters from
 them, lets the model pick the delay codes and weights for channel A (+0.80 G_FS at τ0 + 1.4 ns, -0.45 G_FS at
-τ0 + 7.9 ns, with G_FS and τ0 the model's own), and runs the transistor canceller off and then on in one transient.
+τ0 + 7.9 ns, with G_FS and τ0 the model's own), and runs the transistor canceller off and then on in one transient: off
+for 20 clock periods before the weight step, on for one whole tone period from three ring turns after it, the
+settling measured and checked in every run (doc/notes/cancel_settling.md).
 
 The real-number model (model/) is one SystemVerilog module a block: the delay cell's five paths sample, hold and
 release on the windows of the phase generator's own RTL, share charge with the hold node and its pole, and follow
