@@ -116,14 +116,22 @@ node and the summing-node current do not move with the weight. The TIA has a 2.0
 the full-scale tap gain at 1.0 at trim 8 on the extracted tap, slow and cold, a resistive-sense output CMFB, and a
 second common-mode loop that drives the summing-node sinks.
 
-The benches of one tap run benches/onetap.sp: the tap under test, the shared windows, one delay cell drawn three
-times as wide as load on TX for the other three, and the idle DACs as merged units on the summing nodes. The cancel
-and power benches run the whole macro. The cancel bench runs the blocks at its own corner (the DAC alone, the TIA
-by AC and the delay cell with its drivers and the phase generator), sets the real-number model's parameters from
-them, lets the model pick the delay codes and weights for channel A (+0.80 G_FS at τ0 + 1.4 ns, -0.45 G_FS at
-τ0 + 7.9 ns, with G_FS and τ0 the model's own), and runs the transistor canceller off and then on in one transient: off
-for 20 clock periods before the weight step, on for one whole tone period from three ring turns after it, the
-settling measured and checked in every run (doc/notes/cancel_settling.md).
+The macro's core (bias, TIA, clock buffer, co-simulated phase generator and the shared window drivers) is one
+subcircuit in cells/fultap_core.sp, and each tap with its own release driver is one lane. The top level is the
+core and four lanes; the benches of one tap (benches/onetap.sp) run the core and lane 0, one delay cell drawn
+three times as wide as load on TX for the other three, and the idle DACs as merged units on the summing nodes.
+Every stepping source of a bench (delay codes, weights and trims) is written at run time by fultap/schedule.py
+from the bench's stage list; the plain decks take static settings from benches/settings.sp.
+
+The tap bench runs, at each corner, the block runs of the real-number model (the DAC alone, the TIA by AC and the
+delay cell with its drivers and the phase generator), the model, and one one-tap transient of about 820 ns: delay
+code 0 at full scale for one whole tone period (the spectrum's record), codes 1 to 4, then the weights -16 and +13.
+It gives the delay error, the SFDR and the model's agreement in magnitude and phase. The trimrange bench runs trims
+8, 7, 9, 15 and 0 in one transient at ss_cold and compares trims 0 and 15 with the model. The cancel and power
+benches run the whole macro. The cancel bench runs its own block runs, lets the model pick the delay codes and
+weights for channel A (+0.80 G_FS at τ0 + 1.4 ns, -0.45 G_FS at τ0 + 7.9 ns, with G_FS and τ0 the model's own),
+and runs the transistor canceller off for 20 clock periods and then on for one whole tone period from three ring
+turns after the weight step, with the settling measured and checked in every run (doc/notes/cancel_settling.md).
 
 The real-number model (model/) is one SystemVerilog module a block: the delay cell's five paths sample, hold and
 release on the windows of the phase generator's own RTL, share charge with the hold node and its pole, and follow
@@ -162,7 +170,7 @@ Two commands do everything on a machine with the tools listed below:
 | `make canceller` | builds the phase generator and the model, runs the blocks at typical, picks codes with the model and runs the whole canceller off and on (`signoff sim signoff/fultap.toml cancel --corner tt`) |
 | `make check` | installs the Python packages, runs the unit tests, then `signoff run` on every configuration in signoff/ |
 
-`make sfdr-long` runs the sfdr bench with five tone periods (1 MHz bins) at every corner; it takes too long for
+`make sfdr-long` runs the sfdr_long bench, one tap at full scale, with five tone periods (1 MHz bins) at every corner; it takes too long for
 CI, and its unit tests of off-bin spurs are listed as expected misses of the one-period record. The following
 targets repeat longer records whose results doc/notes keeps; none gates CI.
 
@@ -171,7 +179,7 @@ targets repeat longer records whose results doc/notes keeps; none gates CI.
 | `make convergence` | full-scale gain with the chosen integration settings, halved, with gear, with the old settings and a tight reference, at tt, ss_cold and ff_hot | doc/notes/sim_charge_tolerance.md |
 | `make windows` | delay codes 0 and 4 with the phase generator's shortest and longest clock-to-output, at every corner | doc/notes/phase_clock_to_output.md |
 | `make offset` | the output offset of 20 mismatch samples at ss_cold, split by block | doc/notes/output_offset_sinks.md |
-| `make trim-law` | the trimrange and trimcarry benches at ss_cold, joined into the procedure's law fultap/trim_law.txt | the law file |
+| `make trim-law` | the trimrange bench at ss_cold, written into the procedure's law fultap/trim_law.txt | the law file |
 | `make crossed` | each block's shortest bench at the crossed corners | doc/crossed_corners.rst |
 | `make layout-plots` | the pictures of the drawn cells | doc/*_layout.png |
 | `make model-records` | the model's full 16-code trim law, its 63-code DAC transfer and cancellation against frequency for both channels, at every corner | doc/notes/model_records.md |
@@ -193,7 +201,7 @@ The following folders hold the sources.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: bias, TIA, clock buffer, switch drivers, delay cell, DAC, tap and top level |
+| cells/ | one block a file, hand-written SPICE: bias, TIA, clock buffer, switch drivers, delay cell, DAC, tap, the core and lane, and the top level |
 | layout/ | gdstk scripts of the drawn delay cell and DAC, the PCell helper run under KLayout's Python, and the plotter |
 | rtl/ | phase generator and its co-simulation wrapper |
 | model/ | real-number canceller model, one module a block, and the least-squares code picker |
