@@ -3,10 +3,10 @@
 # ===========================================================================
 """Draws the typical curves of the datasheet from sign-off run folders.
 
-    python3 doc/plots.py DELAY_RUN SFDR_RUN [--cancel FILE] [--out doc]
+    python3 doc/plots.py TAP_RUN [--cancel FILE] [--out doc]
 
-DELAY_RUN and SFDR_RUN are run folders of the delay and sfdr benches, or the
---out folder of the `signoff sim` that made them.
+TAP_RUN is a run folder of the tap bench, or the --out folder of the
+`signoff sim` that made it.
 """
 
 import argparse
@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from fultap import delay, schedule, sfdr, trim                  # noqa: E402
+from fultap import delay, schedule, sfdr, tap, trim             # noqa: E402
 from fultap.tone import MeasureError, read_columns             # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -62,33 +62,33 @@ def run_folder(folder, stem):
 
 
 def delay_curve(folder):
-    """Delay behind code 0 (s) and gain (V/V) at each delay code, from a delay run.
+    """Delay behind code 0 (s) and gain (V/V) at each delay code, from a tap run.
 
-    The delay bench's own measurement is used, and a run whose switch
-    windows miss a frame gives no curve.
+    The tap bench's own measurement is used, and a run whose switch windows
+    miss a frame gives no curve.
     """
     folder = run_folder(folder, delay.WAVE_FILE)
     time, (output, reference, _) = read_columns(folder / delay.WAVE_FILE, 3)
-    spans = delay.measurement_spans()
-    _, bad, overlaps, _, _ = delay.windows(folder / delay.GATE_FILE, spans)
+    _, bad, overlaps, _, _ = delay.windows(folder / delay.GATE_FILE, tap.PLAN.windows[:tap.CODES])
     if bad or overlaps:
         raise PlotError(f"{folder}: {bad} bad frames and {overlaps} window overlaps")
-    delays, gains = delay.code_figures(time, output, reference, spans)
-    return np.array(delays) - delays[0], np.array(gains), delays[0]
+    constants = tap.stage_constants(time, reference, output)
+    gains = tap.stage_gains(time, reference, output, tap.measure_windows(), constants)[:tap.CODES]
+    delays = np.array([-np.angle(gain) / (2 * math.pi * tap.TONE_HZ) for gain in gains])
+    return delays - delays[0], np.abs(gains), delays[0]
 
 
 def spectrum(folder):
-    """Frequency (Hz) and level against the fundamental (dBc) of the sfdr run's wave, with its SFDR."""
-    stem = sfdr.WAVES["sfdr_db"]
-    folder = run_folder(folder, stem)
-    time, (value,) = read_columns(folder / stem, 1)
-    periods = sfdr.record_periods(time)
-    frequency, amplitude = sfdr.coherent_spectrum(time, value, periods=periods)
-    fundamental = amplitude[periods]
+    """Frequency (Hz) and level against the fundamental (dBc) of the tap run's code-0 period, with its SFDR."""
+    folder = run_folder(folder, delay.WAVE_FILE)
+    time, (output, _, _) = read_columns(folder / delay.WAVE_FILE, 3)
+    time, value = tap.spectrum_record(time, output)
+    frequency, amplitude = sfdr.coherent_spectrum(time, value, periods=1)
+    fundamental = amplitude[1]
     if not fundamental > 0:
         raise PlotError(f"{folder}: no fundamental")
     level = 20 * np.log10(np.maximum(amplitude, 1e-30) / fundamental)
-    return frequency, level, sfdr.figures(time, value, periods=periods)["sfdr_db"]
+    return frequency, level, sfdr.figures(time, value, periods=1)["sfdr_db"]
 
 
 def read_cancellation(path):
@@ -217,8 +217,7 @@ def plot_cancellation(path, data_file):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("delay_run")
-    parser.add_argument("sfdr_run")
+    parser.add_argument("tap_run")
     parser.add_argument("--cancel", help="frequency_mhz channel_a_db channel_b_db rows of the model")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args(argv)
@@ -226,8 +225,8 @@ def main(argv=None):
     try:
         written = [
             plot_trim_law(out / FILES["trim"]),
-            plot_delay(out / FILES["delay"], args.delay_run),
-            plot_spectrum(out / FILES["spectrum"], args.sfdr_run),
+            plot_delay(out / FILES["delay"], args.tap_run),
+            plot_spectrum(out / FILES["spectrum"], args.tap_run),
         ]
         if args.cancel:
             written.append(plot_cancellation(out / FILES["cancel"], args.cancel))

@@ -90,17 +90,16 @@ def test_run_folder_missing_or_ambiguous_fails(tmp_path):
 # Spectrum
 # ---------------------------------------------------------------------------
 
-def write_tone(path, harmonic_dbc, settle=60e-9, step=0.05e-9):
-    """wrdata file of a 5 MHz tone with its third harmonic, one period after settling."""
-    stop = settle + 1 / sfdr.TONE_HZ
-    time = np.append(np.arange(0, stop, step), stop)
+def write_tone(folder, harmonic_dbc, step=0.05e-9):
+    """tap_wave file whose code-0 stage holds a 5 MHz tone with its third harmonic."""
+    time = np.arange(0, plots.tap.PLAN.windows[0][1] + 1e-9, step)
     third = 10 ** (harmonic_dbc / 20)
     value = 0.1 * np.sin(2 * math.pi * sfdr.TONE_HZ * time) + 0.1 * third * np.sin(6 * math.pi * sfdr.TONE_HZ * time)
-    np.savetxt(path, np.column_stack([time, value]))
+    np.savetxt(folder / "tap_wave", np.column_stack([time, value, time, value, time, value]))
 
 
 def test_spectrum_levels_against_the_fundamental(tmp_path):
-    write_tone(tmp_path / sfdr.WAVES["sfdr_db"], -55.0)
+    write_tone(tmp_path, -55.0)
     frequency, level, sfdr_db = plots.spectrum(tmp_path)
     assert frequency[1] == pytest.approx(5e6)
     assert level[1] == pytest.approx(0.0, abs=1e-6)
@@ -109,7 +108,7 @@ def test_spectrum_levels_against_the_fundamental(tmp_path):
 
 
 def test_garbled_wave_fails(tmp_path):
-    (tmp_path / sfdr.WAVES["sfdr_db"]).write_text("0 0.1\n1e-9 x\n")
+    (tmp_path / "tap_wave").write_text("0 0.1 0 0.1 0 0.1\n1e-9 x 1e-9 0.1 1e-9 0.1\n")
     with pytest.raises(MeasureError):
         plots.spectrum(tmp_path)
 
@@ -120,5 +119,5 @@ def test_missing_wave_fails(tmp_path):
 
 
 def test_command_fails_on_missing_runs(tmp_path, capsys):
-    assert plots.main([str(tmp_path / "delay"), str(tmp_path / "sfdr"), "--out", str(tmp_path)]) == 1
+    assert plots.main([str(tmp_path / "tap"), "--out", str(tmp_path)]) == 1
     assert "plots:" in capsys.readouterr().err
