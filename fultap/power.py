@@ -89,14 +89,15 @@ def deck_stimulus(text):
 
     try:
         period = 1e9 * spice_number(parameters["period"])
-        codes = [parameters[f"dsel{tap}a"] for tap in range(TAPS)]
-        change = 1e9 * spice_number(parameters["tswitch1"])
+        codes = [parameters[f"dsel{tap}"] for tap in range(TAPS)]
     except KeyError as error:
         raise PowerError(f"the deck sets no parameter {error}") from error
     if not all(re.fullmatch(r"[0-7]", code) for code in codes):
         raise PowerError(f"delay codes {codes} are not plain codes 0 to 7")
-    if change <= stop or not 0 < start < stop:
-        raise PowerError("the delay codes change inside the power window, or the window is empty")
+    if re.search(r"(?im)^\s*vdsel\d_\d\s.*\bpwl\s*\(", text):
+        raise PowerError("the deck steps a delay code, which the activity run does not follow")
+    if not 0 < start < stop:
+        raise PowerError("the power window is empty")
     return {"dsel": [int(code) for code in codes], "period_ns": period, "start_ns": start, "stop_ns": stop}
 
 

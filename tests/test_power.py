@@ -52,9 +52,9 @@ def test_deck_stimulus_takes_the_last_definition():
 
 
 @pytest.mark.parametrize("old, new", [
-    ("dsel3a=3 ", "dsel3a={dsel0a} "),
-    ("dsel3a=3 ", "dsel3b=3 "),
-    ("tswitch1 = 1 ", "tswitch1 = 80n "),
+    ("dsel3=3\n", "dsel3={dsel0}\n"),
+    ("dsel3=3\n", "dsel4=3\n"),
+    ("Vdsel3_1  dsel3_1  0  {vddd*bitof(dsel3,1)}", "Vdsel3_1  dsel3_1  0  PWL(0 0 80n {vddd})"),
     ("meas tran digital_ma", "meas tran digital_mean"),
     ("to=93.125n\n.endc", "to=fast\n.endc"),
 ])

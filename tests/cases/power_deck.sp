@@ -4,13 +4,12 @@ FULTAP power deck, parameters and window only
 * ---------------------------------------------------------------------------
 .param period   = 3.125n
 .param tcq      = 0.13n
-.param tswitch1 = 1  tswitch2 = 2  tswitch3 = 3  tswitch4 = 4
-.param dsel0a=0  dsel0b=0  dsel0c=0  dsel0d=0  dsel0e=0
-.param dsel1a=1  dsel1b=1  dsel1c=1  dsel1d=1  dsel1e=1
-.param dsel2a=2  dsel2b=2  dsel2c=2  dsel2d=2  dsel2e=2
-.param dsel3a=3  dsel3b=3  dsel3c=3  dsel3d=3  dsel3e=3
-.param code0a=9  code1a=26  code2a=-22  code3a=-2
-.param dsel2a=4
+.param dsel0=0  dsel1=1  dsel2=2  dsel3=3
+.param code0=0  code1=0  code2=0  code3=0
+Vdsel0_0  dsel0_0  0  {vddd*bitof(dsel0,0)}
+Vdsel3_1  dsel3_1  0  {vddd*bitof(dsel3,1)}
+.param code0=9  code1=26  code2=-22  code3=-2
+.param dsel2=4
 .param tstop = 93.125n
 .tran 20p {tstop} 0 {tmax}
 .control
