@@ -87,7 +87,9 @@ macro, bench channel A with the codes the model picked at each corner (both corn
 Both runs were made with the 15-period off window from 65 ns, which ends at the same weight step: the deck's
 sources and stop time are those of the committed schedule line for line, so the figures above are the committed
 measurement of the same waveforms (`fultap.cancel.cancellation` on build/cancel_*/spec/cancel/*/canceller.txt).
-The runs' own bench lines differ only in the off checks (tt off_drift_pct +0.132 %). No design failure showed:
+The runs' own bench lines differ only in the off checks (tt off_drift_pct +0.132 %). ff_hot was not measured: a
+run with the committed bench got through its block runs and the model (model_cancel_5mhz_db 31.64) but was stopped
+after 56 CPU-minutes of its canceller run, starved by other work on the machine. No design failure showed:
 both figures meet 20 and 15 dB with their checks settled, and agree with the reviewer's whole-period refits of
 the old deck (35.5 and 34.1 dB).
 
