@@ -31,7 +31,7 @@ the covering part is listed in the sign-off's pending list.
      - high
      - TX CM = VCM = 0.15 V ±0.05 V; DAC units at gm/ID 15 to 20 with tail Vsd ≥ 0.2 V; track switches W/L ≥ 240.
      - met on the schematic in the CI run: sfdr 61.5, 56.1 and 60.0 dB at tt, ss_cold and ff_hot; TX CM 0.20 V at ss_cold in the sfdr_tx_cm_high row
-     - sfdr bench at every corner, and at TX CM 0.20 V at ss_cold
+     - tap bench (sfdr) at every corner, and at TX CM 0.20 V at ss_cold
    * - DR-2
      - Track bits change on the edge that closes the previous track window, so a short AND pulse re-tracks a path
        holding a code-4 sample; a shared bottom node does not freeze the differential charge.
@@ -39,7 +39,7 @@ the covering part is listed in the sign-off's pending list.
      - Phase generator clocked from the end of the gating buffer; windows are delayed ANDs; one bottom plate and
        switch per side.
      - met on the schematic: the delay bench in CI counted no bad frame and no overlap at any corner. Open: the co-simulated phase generator's 1 ns output delay stands in for the flip-flops' clock-to-output, since CKL is now taken after the clock buffer's input stage; real flip-flops need CKL about 0.7 ns behind CKI again
-     - delay bench window counts and delay_error at every corner
+     - tap bench window counts and delay_error at every corner
    * - DR-3
      - Fixed summing-node sinks let SUM follow the tail-to-sink balance and allow a latched state with SUM near
        0.83 V; a start-up figure could pass with the bias off.
@@ -60,7 +60,7 @@ the covering part is listed in the sign-off's pending list.
      - medium
      - An off group drives its two halves with opposite signs; only the LSB unit switches at its gates.
      - measured in a hand run of benches/delay_weight.sp at tt (schematic): the delay moves 61 ps from +31 to +8, and the gain ratio is within 0.02 dB of 8/31; the deck is not yet a sign-off bench
-     - delay bench, delay at two weights
+     - tap bench, delay shift of the weights -16 and +13 against +31 at code 4
    * - DR-6
      - Tap latency, sign and the Σ\|w\|/\|H\| error growth were left out of the cancellation budget.
      - medium
@@ -85,7 +85,7 @@ the covering part is listed in the sign-off's pending list.
      - VCM and VOCM made from bias currents in rppd move by up to ±40 % over corners.
      - medium
      - VCM and VOCM are rppd dividers of VDDA with cap_cmim decoupling.
-     - met on the schematic: VCM and VOCM follow VDDA by ratio at every corner (startup bench)
+     - met on the schematic with the clock stopped: VCM and VOCM follow VDDA by ratio at every corner (startup bench); with the clock running the sampling paths pull VCM toward the TX CM, which D-3 keeps open
      - startup bench prints VCM, VOCM and SUM CM at every corner
    * - DR-10
      - The simulation budget assumed 3.8 µs per MOSFET-step where about 7 µs is usual.
@@ -104,7 +104,7 @@ the covering part is listed in the sign-off's pending list.
      - low
      - β = Ch/(K + Ch) ≤ 0.3.
      - met on the schematic: the delay bench's hold-pole fit prints β at every corner
-     - delay bench prints β
+     - tap bench prints β
    * - DR-13
      - Top-plate capacitance Cp samples too, so the gain is (Cs(t) + Cp)/(K + Cp); with K = 1 pF and Cu = Cs0/55,
        Cp = 110 fF cuts the upper range to +9.9 %, and trim_yield alone does not see it.
@@ -161,7 +161,7 @@ the circuits through again and found the cases below. Status and covering runs a
      - CKL from the CKI output stage; the co-simulation delay is the kit flip-flop's clock-to-output
        (0.13 to 0.42 ns); the benches run the short end.
      - met: no bad frame and no overlap with 0.13 ns and with 0.42 ns at tt, ss_cold and ff_hot (make windows, extracted tap)
-     - delay bench window counts at every corner; make windows at both ends
+     - tap bench window counts at every corner; make windows at both ends
    * - C-5
      - The start-up bench put ideal B-source tails where the DACs are, so a tail out of headroom during the
        ramp could not show.
@@ -188,7 +188,7 @@ the circuits through again and found the cases below. Status and covering runs a
        charge-sharing gain and release timing from the same-corner delay-cell run, so the droop is inside the
        model's figures and the model_gain bench compares it with the transistor tap at every code.
      - quantified: the delay bench prints droop_db; at the seven crossings it was 0.028 to 0.115 dB, the most at ff with wcs passives, 1.32 V and 85 °C (crossed-corner table, all 24 runs on this revision's netlists); the figures of the sign-off corners are in the README
-     - delay bench (droop_db); crossed-corner table
+     - tap bench (droop_db); crossed-corner table
    * - C-9
      - Twenty ss_cold samples showed 13.4 mV standard deviation of output offset.
      - medium
@@ -246,7 +246,7 @@ findings and their state follow.
      - medium
      - Nine stages: codes 0 to 4 at full scale, one smaller weight of each sign, trims 0 and 15.
      - built as two one-tap runs (five delay stages, then the weights +13 and -21 and trims 0 and 15 at delay code 2), because one run of nine stages would pass the 25-minute cap as well; with block runs of about 13 minutes the bench takes about 50 minutes a corner, over the cap (sim_cpu in the pending list); worst error 0.090 / 0.102 / 0.120 dB at tt / ss_cold / ff_hot in the clean-clone run at ba048f8 (doc/notes, model_gain_agreement)
-     - model_gain bench at every corner
+     - tap bench at every corner (seven stages), trimrange bench (trims 0 and 15)
    * - R2-4
      - An UPDATE strobe races its synchronised data and can load a TRIM of 0000 for 0111 to 1000.
      - medium
@@ -259,3 +259,101 @@ findings and their state follow.
      - TRIM is a static production setting; a later adaptive mode loads each tap in its own gap.
      - fixed: the datasheet (section 6) states that TRIM is a static production setting, that CODE and TRIM stay static while the canceller runs, and that a DSEL change takes effect at the next ring turn, which the logic bench checks
      - datasheet section 6; logic bench
+
+4. Review of the sign-off revision
+==================================
+
+The plan's third revision (one tap bench per corner, one core netlist and one stimulus source, and the budget at
+the measured costs) was reviewed before it was built. Its findings and their state follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 12 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - R3-1
+     - The locked rows delay_error, sfdr and model_gain named the delay, sfdr and model_gain benches, which the
+       revision removes, so the rows would find no figure.
+     - high
+     - The locked rows take their figures from the tap bench (tap.delay_error_ns, tap.sfdr_db,
+       tap.model_error_db) with every limit, corner and name unchanged; the trim range and carry rows are locked
+       on the trimrange bench.
+     - fixed: signoff lock passed in the clean-clone run of c33bccf, and its tap bench gave delay_error 0.125 / 0.105 / 0.185 ns, sfdr 65.4 / 61.7 / 63.4 dB and model_gain 0.043 / 0.072 / 0.090 dB at tt / ss_cold / ff_hot
+     - signoff lock in every CI run; tap and trimrange benches
+   * - R3-2
+     - The budget took 5 minutes of block runs a corner and a 600 ns tap run against 12 minutes and about
+       820 ns measured, so the tap bench alone came to about 160 core-minutes and the run to 500 to 560.
+     - high
+     - The budget gives measured and needed cost side by side; the bar is one sign-off run within
+       360 core-minutes and CI within 60 minutes on eight cores.
+     - unmet (sim_cpu in signoff/pending): the settled canceller needs a 374 ns whole-macro run a corner, twice the old one, and the block runs take about 16 CPU-minutes a corner; this revision's run costs are in README section 1 and the CPU note
+     - the CPU table that .ci/run prints from the run folders; README section 1
+   * - R3-3
+     - Seven stages in 600 ns leave about 67 ns a stage, too short to settle; two weights of ±31 never switch
+       the LSB unit's gates to VCM or cross the major carry.
+     - medium
+     - Every stage keeps 35 ns (delay) or 20 ns (weight) of settling and a 62.5 ns window, 820 ns in all; the
+       weights are -16 and +13; trims 0 and 15 are compared with the model in the trimrange bench.
+     - built: seven stages in one 820 ns run a corner (3169 to 3408 CPU-seconds at tt and ff_hot, 3580 at ss_cold); the window-shift check moved the stage gains by at most 0.48 %, while a drift term moves 62.5 ns fits by up to 3.1 %, so the stages are settled to the first check only (doc/notes, tap_stage_windows)
+     - tap bench (model_error_db, model_phase_error_deg, the shift and drift moves); trimrange bench
+       (model_error_db)
+
+5. Review of the landed tap bench and canceller
+===============================================
+
+A review of the clean-clone run of the revision before this one, its netlists and its waveforms found the cases
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 12 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - D-1
+     - The cancel bench fitted the on stage over 47 ns, a quarter of the tone period, 20 ns after the weight
+       step while OUT still settled: moving the window by one ring turn moved the figure from 23.9 to 36.0 dB at
+       ss_cold, and a drift term took it below 15 dB.
+     - high
+     - The on stage holds one whole tone period of ring-turn averaged points after its measured settling; the
+       bench prints the figure with the window one ring turn earlier and with a drift term.
+     - fixed: the on stage holds one whole tone period of averaged points from three ring turns after the step (374 ns run); development runs read 35.53 / 34.14 dB at tt / ss_cold, moving by at most 0.2 dB under both checks (doc/notes, cancel_settling); ff_hot not run to the end in this revision
+     - cancel bench (cancel_shifted_db, cancel_drift_db); test_cancel; doc/notes, cancel_settling
+   * - D-2
+     - model_gain compared magnitude and sign only, while the model led the transistor tap by 0.45 to 0.93 deg
+       at ss_cold, and each tap's error reaches the residual about five times over in channel A's pick.
+     - medium
+     - The tap bench compares complex gain: the locked 0.2 dB on magnitude and the project row model_phase,
+       0.3 deg, on phase.
+     - built, unmet: model_phase 0.50 / 1.20 / 0.48 deg at tt / ss_cold / ff_hot in the clean-clone run of c33bccf, in signoff/pending; the per-code trend comes from held samples following TX through the off track switch, which the model leaves out, and the -16 stage's extra -0.3 deg is open
+     - tap bench (model_phase row); doc/notes, tap_stage_windows
+   * - D-3
+     - VCM, a VDDA/8 divider with tau = 49 ns, was still moving when the benches opened their first window, and
+       the sampling paths pulled it toward the TX CM, so the one-tap benches never saw the macro's VCM.
+     - medium
+     - Planned: VCM equal to the TX CM by construction (two rppd resistors from TXP and TXN to the decoupled VCM node), so
+       the sampling paths pump nothing and VCM is settled at the operating point; the startup bench shows VCM's
+       settling and ripple with the clock running, and the first windows open from the measured settling.
+     - open: not in this revision; the benches still open their first window at 65 ns on the VDDA/8 divider
+     - startup bench (VCM settling and ripple at every corner), once built
+     - startup bench (VCM settling and ripple at every corner)
+   * - D-4
+     - Claims beyond what was run: VCM tracking VDDA was shown with the clock stopped, the droop at ff_hot was
+       called leakage of held charge against a track-switch leak of 0.02 %, and the model's 10 ps step had not
+       been halved in a recorded run.
+     - low
+     - Each claim is stated as run; the droop was traced in the block runs; the model's step was halved in a
+       recorded run.
+     - partly done: DR-9's status now says what the startup bench ran; the droop is traced to the delay cell's
+       own block run and two causes are ruled out (track-switch leakage 0.05 %, the decks' shunt 0.002 %), its
+       cause is open; the model's 10 ps step has not been halved in a recorded run in this revision (open)
+     - doc/notes, delay_droop_ff_hot

@@ -23,83 +23,39 @@ the tap codes for a channel by least squares, and a Python production procedure 
 
 ## 1. Results
 
-The table lists each row of the sign-off with its limit and the figures of one run of `bash .ci/run` on a clean
-clone with an empty HOME, of revision ba048f8. This revision differs from it in documents (this README, the
-datasheet, the review table and the notes), in the wording of the CPU row of signoff/pending, in the name of one hand-written test case, and in `make check`,
-which now runs the drawn tap's configuration beside the macro's instead of after it; that change was tried with a
-stand-in for signoff only. The benches that ba048f8 did not change gave the same figures as the run of 031d31b
-before it. The datasheet (doc/datasheet.rst) gives the figures with their conditions, the typical curves and the
-noise estimate. The run of ba048f8 passed its tests (225 passed, 2 xfailed), ended SIGNOFF PASS on fultap.toml,
-with only the CPU row, which gates no check, left in signoff/pending, and SIGNOFF PASS on fultap_tap.toml; it
-took 120 minutes on eight cores with nothing else running, the two configurations one after the other
-(the macro's rows 90 minutes, its planted faults 25, the drawn tap's configuration 5), which is at the limit of CI's 120. The delay cell
-and the DAC are simulated from their extracted layouts (capacitance only) in every bench that holds them, and the
-bias, TIA, clock buffer and switch drivers from their schematics; signoff's own table calls such a row "met on the
-schematic" because part of its netlist is schematic. Figures at every corner are given as tt / ss_cold / ff_hot.
+This revision rebuilds the bench layer: one tap bench per corner (block runs, the model and one one-tap run) gives
+the delay error, the SFDR and the model's agreement in magnitude and phase, one trimrange run at ss_cold gives the
+trim range, the carry step and the model's trims, and the cancel bench holds its on stage for one whole tone
+period after its measured settling. A clean-clone `bash .ci/run` of this revision (c33bccf, empty HOME) was
+started on the development machine while other simulations shared it, so its run times are not the CI's; its
+figures follow. It had not ended when this was written, so the trim samples, the planted faults and the verdict
+are not reported here, and the model bench at tt and ss_cold ran past its 40-minute limit on the shared machine
+(the limit is now 90 minutes). The delay cell and the DAC are simulated from their extracted layouts, the other
+cells from their schematics. Figures are tt / ss_cold / ff_hot.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
-| delay_error | ≤ 0.3 ns | 0.142 / 0.219 / 0.161 ns | delay, one tap, extracted tap | met |
-| trim_yield | ≥ 0.95 | 1.00: 20 of 20 samples within 2 % (-0.67 to +0.57 %), gain at trim 8 from 0.989 to 1.011, codes 7 to 9 picked | trim, one tap, extracted tap, 20 samples at ss_cold | met |
-| sfdr | ≥ 50 dB | 65.2 / 61.1 / 61.8 dB | sfdr, one tap, extracted tap | met |
-| sfdr_tx_cm_high (own row) | ≥ 50 dB | 60.4 dB at ss_cold, TX CM 0.20 V | sfdr_cm200, one tap, extracted tap | met |
-| cancel_typ | ≥ 20 dB | 37.5 dB at tt | cancel: block runs, the model's codes, whole macro, extracted taps | met |
-| cancel_corners | ≥ 15 dB | 37.5 / 33.5 / 39.4 dB | cancel, whole macro, extracted taps | met |
-| power | ≤ 7 mW | 6.75 mW at tt, with 2.36 mW of it the OpenSTA estimate of the phase generator on its routed netlist with the bench's activity (1.10 mW on the synthesised netlist before) | power, whole macro, extracted taps | met |
-| tia_pm_dm | ≥ 45 deg | 63.8 / 63.3 / 63.7 deg | stability, bias block and four extracted DACs | met |
-| tia_pm_cm | ≥ 45 deg | 95.4 / 102.6 / 90.3 deg | stability | met |
-| sum_pm_cm | ≥ 45 deg | 70.9 / 68.6 / 77.0 deg | stability | met |
-| startup_time | ≤ 5 µs | 0.89 / 0.93 / 0.85 µs, least DAC tail Vsd 0.42 / 0.30 / 0.51 V | startup, whole macro less the phase generator, from a supply ramp | met |
-| model_gain | ≤ 0.2 dB | 0.090 / 0.102 / 0.120 dB, worst of nine stages | model_gain: block runs, the model, two one-tap runs, extracted tap | met |
-| model_cancel | ≥ 25 dB | 35.9 / 39.0 / 30.4 dB, worst of channels A and B, 0.25 to 10 MHz | model: block runs and the model | met |
-| model_cancel_20mhz (stretch) | ≥ 30 dB | 35.9 / 39.0 / 30.4 dB, 0.25 to 20 MHz | model | met (gates nothing) |
-| trim_range_up, trim_range_down (own rows) | ≥ 10 % | +13.2 % and -13.3 % at ss_cold | trimrange, one tap, extracted tap | met |
-| trim_carry_dnl (own row) | ≤ 0.5 step | 0.04 step at ss_cold | trimcarry, one tap, extracted tap | met |
-| cell_trim_range (drawn tap's row) | ≥ 10 % | 11.27 to 11.54 %, least at ff_hot | tapcell, extracted delay cell and DAC alone | met |
-| drc, lvs (drawn tap) | zero errors, match | no DRC error, LVS match, SIGNOFF PASS of fultap_tap | fultap_tap configuration | met |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic: self-checking testbench and reset test in Icarus | met |
-| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0 violations, setup slack 0.095 ns (slow), hold slack 0.116 ns (fast); routed clock-to-output inside the co-simulation's bracket at both corners | flow: the kit's OpenROAD flow, timed at the slow and fast corners with a 5 % derate | met |
+| delay_error | ≤ 0.3 ns | 0.125 / 0.105 / 0.185 ns | tap, one tap, extracted tap | met |
+| sfdr | ≥ 50 dB | 65.4 / 61.7 / 63.4 dB | tap, code-0 stage, one tone period | met |
+| model_gain | ≤ 0.2 dB | 0.043 / 0.072 / 0.090 dB | tap, seven stages | met |
+| model_phase (own row) | ≤ 0.3 deg | 0.50 / 1.20 / 0.48 deg | tap, seven stages | unmet, in signoff/pending |
+| cancel_typ, cancel_corners | ≥ 20 dB at tt, ≥ 15 dB | 35.53 / 34.14 dB at tt / ss_cold from development runs of the same deck (doc/notes/cancel_settling.md); the clean-clone run's cancel runs had not ended | cancel, whole macro, one tone period | met at tt and ss_cold |
+| model_cancel, model_cancel_20mhz (stretch) | ≥ 25 dB, ≥ 30 dB | 30.39 dB at ff_hot in both bands; tt and ss_cold not measured in this run (limit passed on the shared machine) | model | met at ff_hot |
+| power | ≤ 7 mW | 6.75 mW at tt (3.08 analog, 1.31 clock drivers, 2.36 the routed logic's estimate) | power, whole macro | met |
+| tia_pm_dm, tia_pm_cm, sum_pm_cm | ≥ 45 deg | 63.8 / 63.3 / 63.7, 95.4 / 102.6 / 90.3, 70.9 / 68.6 / 77.0 deg | stability | met |
+| startup_time | ≤ 5 µs | 0.89 / 0.93 / 0.85 µs | startup | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic | met |
+| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0 violations, setup slack 0.095 ns (slow), hold slack 0.116 ns (fast) | flow | met |
+| cell_trim_range (drawn tap) | ≥ 10 % | 11.27 to 11.54 %, DRC and LVS clean, both layout faults caught, SIGNOFF PASS | tapcell | met |
 
-The open items stand in signoff/pending, which CI prints; only the CPU bar is left there. The planted faults are
-caught: miller_cap_slip by tia_pm_dm, phase_code_load_stage (an RTL slip) by logic_bench, dac_owner_slip (a slip in
-the DAC's drawn unit table, which reaches the model through the DAC run) by model_cancel, and delay_layout_slip and
-dac_layout_slip by LVS of their cells.
+The tap bench also prints each stage's window checks. With the +31 stages' output offset fixed from the code-0
+stage's whole period, moving a window by one ring turn moved the stage gains by at most 0.19 / 0.48 / 0.35 % and their delays by at most 0.04 / 0.10 / 0.08 ns, but a drift
+term in a 62.5 ns fit moved them by up to 1.5 / 3.1 / 1.9 % and 0.23 / 0.32 / 0.30 ns, because a third of a period cannot separate a slope from the
+tone (doc/notes/tap_stage_windows.md). The cancel figures pass both checks (doc/notes/cancel_settling.md).
 
-Further figures of the same run: the tap's delay at code 0 is 7.25 / 8.61 / 6.46 ns, the gain droop from delay
-code 0 to 4 is 0.032 / 0.037 / 0.143 dB, the hold-node pole factor β is 0.226 / 0.258 / 0.232, and the twenty trim
-samples read a differential output offset of 0.6 mV mean and 9.2 mV standard deviation (-17.9 to +14.3 mV); two of
-them moved the trim code and took a second run. The offset bench's split of the offset by block is in doc/notes.
-
-`make crossed` ran each block's shortest bench at seven crossings of supply, temperature and process, all 24 runs
-on this revision's netlists, and every run met its rows (doc/crossed_corners.rst): delay error 0.120 to 0.207 ns,
-sfdr 57.8 to 67.4 dB, start-up 0.85 to 0.93 µs, and the least phase margins 57.4 deg (differential), 87.0 deg
-(output CM) and 62.6 deg (summing-node CM). The gain droop from delay code 0 to 4 was 0.028 to 0.115 dB, the most
-at ff with wcs passives, 1.32 V and 85 °C. Nothing failed at a crossing.
-
-The bar of 360 core-minutes with no run over 25 minutes is not met. The table gives each bench's minutes in this
-run from its run folders (`python3 -m fultap.runtimes build/signoff/fultap/spec`); each run is one ngspice thread
-and the machine ran nothing else, so they are also its CPU minutes. The planted faults and the drawn tap's
-configuration come on top.
-
-| Bench | Runs | Minutes, summed | Longest run |
-|---|---|---|---|
-| model_gain | 3 | 159 | 56 |
-| trim | 20 | 143 | 13 |
-| cancel | 3 | 119 | 42 |
-| delay | 3 | 75 | 27 |
-| sfdr | 3 | 41 | 15 |
-| model | 3 | 36 | 13 |
-| trimrange, trimcarry, sfdr_cm200 | 1 each at ss_cold | 44 | 16 |
-| power (the flow's run included) | 1 | 18 | 18 |
-| startup, stability, flow, logic | 3, 3, 1, 1 | 13 | 3 |
-| all rows of fultap.toml | 47 | 647 | 56 |
-
-Three recorded attempts had not met the bar before this revision (doc/notes, 'Sign-off CPU: three attempts at the
-bar of 360 core-minutes'): the runs that no rearrangement removes already came to about 377 core-minutes at the
-settled accuracy. This revision replaces the tap characterisations of the cancel and model benches by block runs,
-which took the model bench from 60 to 36 minutes and the cancel bench from 138 to 119, and adds the model_gain
-bench at 159 minutes: its block runs and its two one-tap runs of nine stages take about 50 minutes a corner, two
-runs of about 20 minutes each being the least that nine settled stages need. The bar stays unmet and listed.
+The CPU bar is not met and stays in signoff/pending. The costs of this revision's runs, from the ngspice CPU times
+that the command benches print, are in doc/notes/simulation_cost_bar.md: the tap bench's one-tap run took 3169 to 3580 CPU-seconds a corner and the block runs 914 to 1081, and the cancel bench's whole-macro run took 4840 and 4972 CPU-seconds at tt and ss_cold in the development runs. `bash .ci/run` now ends with the table of each bench's runs and
+core-minutes from the run folders.
 
 ## 2. Design summary
 

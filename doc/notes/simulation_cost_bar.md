@@ -77,3 +77,22 @@ to 36, because block runs (DAC alone, TIA by AC, a delay-cell transient of 270 t
 characterisation, but the new model_gain bench took 159 (about 50 minutes a corner: 13 minutes of block runs and
 two one-tap runs of 21 and 16 minutes). Its nine stages need two runs, because one run of nine settled stages
 would itself pass 25 minutes. The bar stays unmet.
+
+## The bench layer of c33bccf
+
+The tap bench replaced the delay, sfdr and model_gain benches, the trimrange bench merged the two trim benches,
+and the cancel bench's on stage now holds one whole tone period (doc/notes, cancel_settling). The clean-clone
+run of c33bccf shared the development machine with other simulations, so its wall times are not the CI's; the
+ngspice CPU times that the command benches print are:
+
+| Run, a corner | Simulated | CPU seconds (tt / ss_cold / ff_hot) |
+|---|---|---|
+| block runs: DAC alone, TIA by AC, delay cell transient of 319 ns | | 992 / 1081 / 914 |
+| tap bench's one-tap run | 820 ns | 3408 / 3580 / 3169 |
+| cancel bench's whole-macro run | 374 ns | 4840 / 4972 / not run (development runs on the same shared machine) |
+
+At those costs the tap bench takes about 70 to 78 CPU-minutes a corner and the cancel bench about 97 to 101, so
+the two alone pass 360 core-minutes, and the one-tap deck ran at 4.2 to 4.4 CPU-seconds a simulated ns on the
+shared machine against 3.0 in the run of ba048f8. The bar stays unmet. The levers left are the block runs (the
+delay cell's transient is as dear per ns as the one-tap deck) and the integration settings, which the next
+revision measures with `make convergence`.

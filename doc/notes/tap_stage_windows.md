@@ -34,4 +34,13 @@ delay steps are short of 3.125 ns by 0.05, 0.04, 0.04 and 0.06 ns, about 1.4 % o
 size of the off track switch's coupling of TX onto the floating top plate of a held sample (the block run's
 hold-node feedthrough is 1.3 to 1.4 % at ff_hot). A held sample that follows TX by that share reads as sampled
 later, so the longer the hold the earlier the tap. The model's delay cell holds its samples fixed, so it lags by a
-share of a period per code. The model_phase row (0.3 deg) is missed at ff_hot and stands in signoff/pending.
+share of a period per code. At tt, in the clean-clone run of c33bccf, the delay stages agreed within 0.16 deg
+(0.06, 0.01, -0.03, -0.07 and -0.15 deg at codes 0 to 4, delay steps short by 0.04 to 0.12 ns), and the worst
+stage was again the -16 stage, -0.50 deg, against -0.15 deg at +31 and -0.14 deg at +13 on the same code 4. That
+stage's extra -0.3 deg is not explained yet: its offset is fitted, not fixed, so part of it may be the short fit,
+and the model's DAC is a table of DC transconductance (a hand run of the DAC block deck with an AC analysis
+added found the DAC alone leading by only 0.007 deg at 5 MHz at full
+scale, ff_hot). At ss_cold the model led instead: +0.45 deg at code 0 falling to +0.24 deg at code 4 (the same trend of about
+-0.05 deg a code), and +1.20 deg at -16 and +0.79 deg at +13. The same run's window checks at ss_cold moved the
+stage gains by up to 0.48 % and the delays by up to 0.10 ns when the window moved one ring turn, and 3.1 % and
+0.32 ns with a drift term. The model_phase row (0.3 deg) is missed at every corner and stands in signoff/pending.
