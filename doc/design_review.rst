@@ -326,7 +326,7 @@ below.
      - high
      - The on stage holds one whole tone period of ring-turn averaged points after its measured settling; the
        bench prints the figure with the window one ring turn earlier and with a drift term.
-     - fixed: the on stage holds one whole tone period of averaged points from three ring turns after the step (374 ns run); development runs read 35.53 / 34.14 dB at tt / ss_cold, moving by at most 0.2 dB under both checks (doc/notes, cancel_settling); ff_hot not run to the end in this revision
+     - fixed: the on stage holds one whole tone period of averaged points from three ring turns after the step (374 ns run); development runs read 35.53 / 34.14 dB at tt / ss_cold, moving by at most 0.2 dB under both checks (doc/notes, cancel_settling); the clean-clone run of c33bccf read 35.54 and 37.09 dB at tt and ff_hot, within 0.1 dB under both checks
      - cancel bench (cancel_shifted_db, cancel_drift_db); test_cancel; doc/notes, cancel_settling
    * - D-2
      - model_gain compared magnitude and sign only, while the model led the transistor tap by 0.45 to 0.93 deg

@@ -39,7 +39,7 @@ cells from their schematics. Figures are tt / ss_cold / ff_hot.
 | sfdr | ≥ 50 dB | 65.4 / 61.7 / 63.4 dB | tap, code-0 stage, one tone period | met |
 | model_gain | ≤ 0.2 dB | 0.043 / 0.072 / 0.090 dB | tap, seven stages | met |
 | model_phase (own row) | ≤ 0.3 deg | 0.50 / 1.20 / 0.48 deg | tap, seven stages | unmet, in signoff/pending |
-| cancel_typ, cancel_corners | ≥ 20 dB at tt, ≥ 15 dB | 35.53 / 34.14 dB at tt / ss_cold from development runs of the same deck (doc/notes/cancel_settling.md); the clean-clone run's cancel runs had not ended | cancel, whole macro, one tone period | met at tt and ss_cold |
+| cancel_typ, cancel_corners | ≥ 20 dB at tt, ≥ 15 dB | 35.54 / 34.14 / 37.09 dB; tt and ff_hot from the clean-clone run (35.47 and 37.01 dB with the windows one ring turn earlier, 35.55 and 37.18 dB with a drift term), ss_cold from a development run of the same deck, since the clean-clone run's had not ended | cancel, whole macro, one tone period | met |
 | model_cancel, model_cancel_20mhz (stretch) | ≥ 25 dB, ≥ 30 dB | 30.39 dB at ff_hot in both bands; tt and ss_cold not measured in this run (limit passed on the shared machine) | model | met at ff_hot |
 | power | ≤ 7 mW | 6.75 mW at tt (3.08 analog, 1.31 clock drivers, 2.36 the routed logic's estimate) | power, whole macro | met |
 | tia_pm_dm, tia_pm_cm, sum_pm_cm | ≥ 45 deg | 63.8 / 63.3 / 63.7, 95.4 / 102.6 / 90.3, 70.9 / 68.6 / 77.0 deg | stability | met |
@@ -54,7 +54,7 @@ term in a 62.5 ns fit moved them by up to 1.5 / 3.1 / 1.9 % and 0.23 / 0.32 / 0.
 tone (doc/notes/tap_stage_windows.md). The cancel figures pass both checks (doc/notes/cancel_settling.md).
 
 The CPU bar is not met and stays in signoff/pending. The costs of this revision's runs, from the ngspice CPU times
-that the command benches print, are in doc/notes/simulation_cost_bar.md: the tap bench's one-tap run took 3169 to 3580 CPU-seconds a corner and the block runs 914 to 1081, and the cancel bench's whole-macro run took 4840 and 4972 CPU-seconds at tt and ss_cold in the development runs. `bash .ci/run` now ends with the table of each bench's runs and
+that the command benches print, are in doc/notes/simulation_cost_bar.md: the tap bench's one-tap run took 3169 to 3580 CPU-seconds a corner and the block runs 914 to 1081, and the cancel bench's whole-macro run 4747 and 4497 CPU-seconds at tt and ff_hot. `bash .ci/run` now ends with the table of each bench's runs and
 core-minutes from the run folders.
 
 ## 2. Design summary

@@ -89,7 +89,7 @@ ngspice CPU times that the command benches print are:
 |---|---|---|
 | block runs: DAC alone, TIA by AC, delay cell transient of 319 ns | | 992 / 1081 / 914 |
 | tap bench's one-tap run | 820 ns | 3408 / 3580 / 3169 |
-| cancel bench's whole-macro run | 374 ns | 4840 / 4972 / not run (development runs on the same shared machine) |
+| cancel bench's whole-macro run | 374 ns | 4747 / 4972 (development run) / 4497 |
 
 At those costs the tap bench takes about 70 to 78 CPU-minutes a corner and the cancel bench about 97 to 101, so
 the two alone pass 360 core-minutes, and the one-tap deck ran at 4.2 to 4.4 CPU-seconds a simulated ns on the
