@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl model tables layout layout-plots canceller sfdr-long convergence offset windows trim-law crossed model-records logic flow noise test check clean
+.PHONY: all deps rtl model tables layout layout-plots canceller sfdr-long convergence model-step offset windows trim-law crossed model-records logic flow noise test check clean
 
 all: rtl model
 
@@ -75,6 +75,10 @@ sfdr-long: deps all
 # full-scale gain against integration settings
 convergence: deps all
 	signoff sim signoff/fultap.toml convergence --corner tt,ss_cold,ff_hot -j 1 --out build/records/convergence
+
+# the real-number model at its 10 ps step and at 5 ps
+model-step: deps all
+	signoff sim signoff/fultap.toml model_step --corner tt,ss_cold,ff_hot -j 3 --out build/records/model_step
 
 # output offset of 20 mismatch samples, split by block
 offset: deps all

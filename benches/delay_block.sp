@@ -9,7 +9,8 @@ FULTAP delay cell of tap 0 with its drivers and the phase generator
 .include benches/onetap.sp
 
 .option rshunt=1e9 xtrtol=7
-.option klu method=trap reltol=1e-3 chgtol=1e-16
+* the integration settings of the tap benches (benches/macro_bench.sp)
+.option klu method=trap reltol=1e-3 chgtol=1e-15
 
 * ===========================================================================
 * Settings

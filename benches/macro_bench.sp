@@ -12,10 +12,12 @@
 
 * KLU and reltol 1e-3 more than halve the run time of the whole macro. The
 * default chgtol of 10 fC lets the step control ignore the sampling charges
-* (50 fC full scale on 1 pF), which moved the full-scale gain by 0.4 %; at
-* 0.1 fC trap and gear agree within 0.02 % and lie within 0.05 % of a run
-* at reltol 5e-5 and 25 ps (make convergence).
-.option klu method=trap reltol=1e-3 chgtol=1e-16
+* (50 fC full scale on 1 pF), which moved the full-scale gain by 0.4 %. At
+* 1 fC the full-scale gain lies within 0.07 % of the run with step and
+* tolerances halved and within 0.09 % of gear at every corner, for two
+* thirds of the time points of 0.1 fC; 3 fC moves it by 0.4 % again
+* (make convergence; doc/notes, sim_charge_tolerance).
+.option klu method=trap reltol=1e-3 chgtol=1e-15
 
 * ===========================================================================
 * Settings

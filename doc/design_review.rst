@@ -144,7 +144,7 @@ the circuits through again and found the cases below. Status and covering runs a
      - high
      - chgtol 1e-16 with trap and reltol 1e-3; the tone fit averages over one ring turn, carries the third
        harmonic and opens at 65 ns (doc/notes, sim_charge_tolerance and tone_fit_images).
-     - met: with the chosen settings the full-scale gain lies within 0.05 % of a tight reference, of its halved self and of gear at tt, ss_cold and ff_hot (extracted tap)
+     - met: with the chosen settings (trap, reltol 1e-3, chgtol 1e-15 since S-1) the full-scale gain lies within 0.07 % of its halved self and 0.09 % of gear at tt, ss_cold and ff_hot, and within 0.05 % of a tight gear reference at ss_cold (extracted tap, hand runs of the trim deck)
      - make convergence at tt, ss_cold and ff_hot
    * - C-3
      - Six trim samples that moved from code 8 to 7 stepped 2.2 to 2.8 % against the 1.89 % the procedure
@@ -239,7 +239,7 @@ findings and their state follow.
      - high
      - The cause of the spread was found first: chgtol, and the fit's leakage of images and the third
        harmonic. The chosen setting moves the gain by 0.001 % when halved.
-     - met: with the chosen settings the full-scale gain lies within 0.05 % of a tight reference, of its halved self and of gear at tt, ss_cold and ff_hot (extracted tap)
+     - met: with the chosen settings (trap, reltol 1e-3, chgtol 1e-15 since S-1) the full-scale gain lies within 0.07 % of its halved self and 0.09 % of gear at tt, ss_cold and ff_hot, and within 0.05 % of a tight gear reference at ss_cold (extracted tap, hand runs of the trim deck)
      - make convergence; doc/notes, sim_charge_tolerance
    * - R2-3
      - Ten or more stages of the model's agreement bench would need about 49 minutes in one run.
@@ -343,9 +343,12 @@ below.
      - Planned: VCM equal to the TX CM by construction (two rppd resistors from TXP and TXN to the decoupled VCM node), so
        the sampling paths pump nothing and VCM is settled at the operating point; the startup bench shows VCM's
        settling and ripple with the clock running, and the first windows open from the measured settling.
-     - open: not in this revision; the benches still open their first window at 65 ns on the VDDA/8 divider
+     - open: not in this revision; the benches still open their first window at 65 ns on the VDDA/8 divider. A
+       development run of the planned netlist (20 kohm from each of TXP and TXN) with the clock running read VCM
+       at 0.1745 V against a TX CM of 0.150 V at tt, so the sampling paths still pump VCM, and at ss_cold a
+       first window opening at 50 ns still read the full-scale gain 0.2 % from the same window one tone period
+       later; the fix as planned would not let the first window open much earlier
      - startup bench (VCM settling and ripple at every corner), once built
-     - startup bench (VCM settling and ripple at every corner)
    * - D-4
      - Claims beyond what was run: VCM tracking VDDA was shown with the clock stopped, the droop at ff_hot was
        called leakage of held charge against a track-switch leak of 0.02 %, and the model's 10 ps step had not
@@ -355,5 +358,53 @@ below.
        recorded run.
      - partly done: DR-9's status now says what the startup bench ran; the droop is traced to the delay cell's
        own block run and two causes are ruled out (track-switch leakage 0.05 %, the decks' shunt 0.002 %), its
-       cause is open; the model's 10 ps step has not been halved in a recorded run in this revision (open)
-     - doc/notes, delay_droop_ff_hot
+       cause is open; the model's step is halved by make model-step, which moved no tap gain by more than
+       0.005 %, no phase by more than 0.02 deg and channel A's cancellation by at most 0.11 dB at tt, ss_cold and
+       ff_hot, and found the model's clock 1 ps a period slow, now fixed (doc/notes, model_step)
+     - doc/notes, delay_droop_ff_hot; make model-step; doc/notes, model_step
+
+6. Review of the sign-off's cost
+================================
+
+The landing of the revision before this one was stopped by CI's 120-minute limit before signoff ended. A review
+of its clean-clone run's folders, and hand runs on the netlists it extracted, found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 12 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - S-1
+     - The clean-clone run of c33bccf summed 1125 core-minutes on a shared machine (cancel 367, tap 298, trim 211,
+       trimrange 62, the drawn tap's configuration 73) and the landing's CI passed 120 minutes. The one-tap deck
+       took about 66 time points a simulated ns at chgtol 1e-16, and the delay cell's block run, which ten runs of
+       a sign-off hold, about 93.
+     - high
+     - chgtol 1e-15 in the decks that hold the sampled path: a third fewer time points, within 0.07 % of the
+       halved setting and 0.09 % of gear at every corner (doc/notes, sim_charge_tolerance); the block run's tone
+       from a sine of simulated time instead of a 0.1 ns PWL (doc/notes, delay_block_tone_source).
+     - CI_STATUS
+     - the README's table of each bench's core-minutes from the clean-clone run's folders; make convergence
+   * - S-2
+     - The delay cell's block run reads its hold gains 0.12 % higher with gear than with trap at the chosen
+       setting (ff_hot), more than the 0.1 % a figure may move; with the 0.1 ns PWL tone it read them 0.14 %
+       above the sine's.
+     - medium
+     - The sine removes the PWL's restarts; the gear reading is the outlier (its own halved run lies 0.15 %
+       lower, within 0.03 % of the chosen trap run, and trap halved lies 0.06 % above).
+     - open: by the letter of the check the block run's hold gain is not yet settled; it moves the model_gain
+       row's figure by about 0.01 dB
+     - doc/notes, delay_block_tone_source
+   * - S-3
+     - The model's step was kept in three copies, and at the model files' 1 ps precision Icarus ran its clock
+       at 3.126 ns, 1 ps a period slow.
+     - low
+     - One STEP_NS parameter from the model bench down to every block; 100 fs precision in the model files.
+     - fixed: halving the step moves no tap gain by more than 0.005 % and no phase by more than 0.02 deg at any
+       corner (make model-step)
+     - make model-step; test_model_step; doc/notes, model_step

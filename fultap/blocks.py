@@ -146,31 +146,51 @@ def delay_plan(stages=DELAY_STAGES):
     return plan
 
 
-def transmit_points(stop):
-    """Differential TX over time, halved: the tone until the first step, then the two levels."""
-    first = step_time(FIRST_STEP)
-    points = [(t, TONE_V * math.sin(2 * math.pi * TONE_HZ * t)) for t in np.arange(0, first - 0.05e-9, 0.1e-9)]
-    points.append((first, TONE_V * math.sin(2 * math.pi * TONE_HZ * first)))
+def step_points(stop):
+    """Differential TX steps over time, halved: zero until the first step, then the two levels."""
+    points = [(0.0, 0.0)]
     level, step = STEP_V, FIRST_STEP
     while step_time(step) < stop:
-        if step > FIRST_STEP:
-            points.append((step_time(step), -level))
+        points.append((step_time(step), -level if step > FIRST_STEP else 0.0))
         points.append((step_time(step) + STEP_EDGE, level))
         level, step = -level, step + 1
     points.append((stop, -level))
     return points
 
 
+def tone_gate(time):
+    """Share of the tone in TX: 1 until the first step, 0 from its edge's end."""
+    first = step_time(FIRST_STEP)
+    return np.clip((first + STEP_EDGE - np.asarray(time)) / STEP_EDGE, 0.0, 1.0)
+
+
+def transmit_points(stop, spacing=0.1e-9):
+    """Differential TX over time, halved, as the sources make it: the tone on
+    a grid until the first step, which fades it out over its edge, then the
+    corners of the levels."""
+    first = step_time(FIRST_STEP)
+    tone_times = np.arange(0, first - spacing / 2, spacing)
+    corners = np.asarray([point for point in step_points(stop) if point[0] >= first])
+    time = np.concatenate([tone_times, corners[:, 0]])
+    value = TONE_V * np.sin(2 * math.pi * TONE_HZ * time) * tone_gate(time) + np.append(0 * tone_times, corners[:, 1])
+    return list(zip(time.tolist(), value.tolist()))
+
+
 def transmit_sources(stop, common=0.15):
-    """VGENP and VGENN, one PWL each, the deck's transmit replica."""
-    points = transmit_points(stop)
-    lines = []
-    for name, sign in (("P", 1), ("N", -1)):
-        pairs = [f"{t * 1e9:.4f}n {common + sign * v:.6f}" for t, v in points]
-        rows = [" ".join(pairs[n:n + 16]) for n in range(0, len(pairs), 16)]
-        lines.append(f"VGEN{name} gen{name.lower()} 0 PWL({rows[0]}")
-        lines += [f"+ {row}" for row in rows[1:]]
-        lines[-1] += ")"
+    """VGENP and VGENN, the deck's transmit replica.
+
+    The tone is a sine of simulated time, which sets no breakpoint; a PWL of
+    0.1 ns points would set one every 0.1 ns, and each cuts the next time
+    step to a tenth. The gate and the steps are short PWLs."""
+    first = step_time(FIRST_STEP)
+    pairs = [f"{t * 1e9:.4f}n {v:.6f}" for t, v in step_points(stop)]
+    rows = [" ".join(pairs[n:n + 16]) for n in range(0, len(pairs), 16)]
+    lines = [f"VGENSTEP genstep 0 PWL({rows[0]}"] + [f"+ {row}" for row in rows[1:]]
+    lines[-1] += ")"
+    lines.append(f"VGENGATE gengate 0 PWL(0 1 {first * 1e9:.4f}n 1 {(first + STEP_EDGE) * 1e9:.4f}n 0)")
+    for name, sign in (("P", "+"), ("N", "-")):
+        lines.append(f"BGEN{name} gen{name.lower()} 0 V = {common} {sign} ({TONE_V} * sin({2 * math.pi * TONE_HZ:.9e}"
+                     f" * time) * v(gengate) + v(genstep))")
     return lines
 
 

@@ -16,6 +16,9 @@ TAPS = 4
 RESET_NS = 5.05      # the decks release RSTN with a ramp from 5 to 5.1 ns
 TONE_AMPLITUDE = 0.1  # differential, the decks' 50 mV per side
 
+# the model's time step, ns; the model-step record halves it
+STEP_NS = 0.01
+
 
 class ModelError(RuntimeError):
     """The model did not build, run or answer."""
@@ -25,7 +28,8 @@ def build(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / "fultap_model.vvp"
-    run = subprocess.run(["iverilog", "-g2012", "-o", str(target), *map(str, SOURCES)], capture_output=True, text=True)
+    run = subprocess.run(["iverilog", "-g2012", f"-Pfultap_model_bench.STEP_NS={STEP_NS!r}", "-o", str(target),
+                          *map(str, SOURCES)], capture_output=True, text=True)
     if run.returncode:
         raise ModelError(f"iverilog: {run.stderr.strip()}")
     return target

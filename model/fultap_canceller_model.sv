@@ -1,10 +1,11 @@
 // ===========================================================================
 // fultap_canceller_model.sv    Four taps, phase generator and TIA
 // ===========================================================================
-`timescale 1ns/1ps
+`timescale 1ns/100fs
 
 module fultap_canceller_model #(
-    parameter int TAPS = 4
+    parameter int  TAPS    = 4,
+    parameter real STEP_NS = 0.01
 ) (
     input  logic        ck,
     input  logic        rstn,
@@ -37,7 +38,7 @@ module fultap_canceller_model #(
     // -----------------------------------------------------------------------
 
     for (genvar t = 0; t < TAPS; t++) begin : tap
-        fultap_delay_model delay (
+        fultap_delay_model #(.STEP_NS(STEP_NS)) delay (
             .ck   (ck),
             .trk  (trk),
             .rel  (rel[5*t +: 5]),
@@ -61,7 +62,7 @@ module fultap_canceller_model #(
 
     always @* summed = current[0] + current[1] + current[2] + current[3] + injected;
 
-    fultap_tia_model tia (
+    fultap_tia_model #(.STEP_NS(STEP_NS)) tia (
         .tick    (tick),
         .current (summed),
         .out     (out)

@@ -1,7 +1,7 @@
 // ===========================================================================
 // fultap_dac_model.sv    Signed transconductor DAC, real-valued
 // ===========================================================================
-`timescale 1ns/1ps
+`timescale 1ns/100fs
 
 module fultap_dac_model (
     input  int  code,

@@ -1,11 +1,12 @@
 // ===========================================================================
 // fultap_delay_model.sv    Five-path sampled delay line, real-valued
 // ===========================================================================
-`timescale 1ns/1ps
+`timescale 1ns/100fs
 
 module fultap_delay_model #(
     parameter int  PATHS     = 5,
-    parameter real PERIOD_NS = 3.125
+    parameter real PERIOD_NS = 3.125,
+    parameter real STEP_NS   = 0.01
 ) (
     input  logic             ck,
     input  logic [PATHS-1:0] trk,
@@ -34,8 +35,6 @@ module fultap_delay_model #(
 
     // trim law, a(t) / a(8); a trim that no block run measured stays negative
     real trim_factor [0:15];
-
-    real step_ns = 0.01;
 
     // -----------------------------------------------------------------------
     // Parameter file
@@ -134,7 +133,7 @@ module fultap_delay_model #(
 
     always @(posedge tick) begin
         if (releasing)
-            hold = hold + (target - hold) * (1.0 - $exp(-step_ns / tau_ns[active_code]));
+            hold = hold + (target - hold) * (1.0 - $exp(-STEP_NS / tau_ns[active_code]));
         else
             hold = hold + feed[code] * (tx - last_tx);
         last_tx = tx;

@@ -1,17 +1,19 @@
 // ===========================================================================
 // fultap_model_bench.sv    Stimulus, bench channel and stages of the model
 // ===========================================================================
-`timescale 1ns/1ps
+`timescale 1ns/100fs
 
-module fultap_model_bench;
+module fultap_model_bench #(
+    // the model's time step; make model-step halves it
+    parameter real STEP_NS = 0.01
+);
 
     localparam int  TAPS       = 4;
     localparam int  MAX_STAGES = 16;
     localparam int  MAX_TONES  = 4;
     localparam int  MAX_PATHS  = 4;
-    localparam int  HISTORY    = 4096;
+    localparam int  HISTORY    = 8192;
     localparam real PERIOD_NS  = 3.125;
-    localparam real STEP_NS    = 0.01;
     localparam real PI         = 3.14159265358979;
 
     logic        ck   = 1'b0;
@@ -24,7 +26,7 @@ module fultap_model_bench;
     real         injected = 0.0;
     real         out, reference;
 
-    fultap_canceller_model canceller (
+    fultap_canceller_model #(.STEP_NS(STEP_NS)) canceller (
         .ck       (ck),
         .rstn     (rstn),
         .tick     (tick),
@@ -37,7 +39,7 @@ module fultap_model_bench;
     );
 
     // the channel alone through a second TIA, for the cancellation ratio
-    fultap_tia_model channel_only (
+    fultap_tia_model #(.STEP_NS(STEP_NS)) channel_only (
         .tick    (tick),
         .current (injected),
         .out     (reference)

@@ -1,9 +1,11 @@
 // ===========================================================================
 // fultap_tia_model.sv    Transimpedance amplifier, second-order closed loop
 // ===========================================================================
-`timescale 1ns/1ps
+`timescale 1ns/100fs
 
-module fultap_tia_model (
+module fultap_tia_model #(
+    parameter real STEP_NS = 0.01
+) (
     input  logic tick,
     input  real  current,
     output real  out
@@ -15,7 +17,6 @@ module fultap_tia_model (
     real resistance;
     real natural_mhz;
     real zeta;
-    real step_ns = 0.01;
 
     // R w0^2 / (s^2 + 2 zeta w0 s + w0^2), bilinear at the model's step
     real a0, a1, a2, b0;
@@ -43,7 +44,7 @@ module fultap_tia_model (
         if (seen != 1)
             $fatal(1, "TIA model: needs one tia line");
 
-        k  = 2.0 / step_ns;
+        k  = 2.0 / STEP_NS;
         w0 = 2.0 * PI * natural_mhz * 1e-3;
         a0 = k * k + 2.0 * zeta * w0 * k + w0 * w0;
         a1 = 2.0 * w0 * w0 - 2.0 * k * k;

@@ -142,7 +142,12 @@ def test_transmit_sources_tone_then_steps():
     levels = {round(v, 6) for t, v in points if t > first + blocks.STEP_EDGE}
     assert levels == {blocks.STEP_V, -blocks.STEP_V}
     lines = blocks.transmit_sources(stop)
-    assert lines[0].startswith("VGENP genp 0 PWL(0.0000n 0.150000")
-    negative = next(n for n, line in enumerate(lines) if line.startswith("VGENN"))
-    assert lines[negative - 1].endswith(")") and lines[-1].endswith(")")
-    assert all(line.startswith("+ ") for line in lines[1:negative])
+    assert lines[0].startswith("VGENSTEP genstep 0 PWL(0.0000n 0.000000")
+    gate = next(line for line in lines if line.startswith("VGENGATE"))
+    assert f"{first * 1e9:.4f}n 1 {(first + blocks.STEP_EDGE) * 1e9:.4f}n 0)" in gate
+    positive = next(line for line in lines if line.startswith("BGENP"))
+    negative = next(line for line in lines if line.startswith("BGENN"))
+    assert "0.15 + (0.05 * sin(" in positive and "0.15 - (0.05 * sin(" in negative
+    assert "v(gengate)" in positive and "v(genstep)" in negative
+    # the sources hold no 0.1 ns tone grid: only the steps' corners
+    assert sum(line.count("n ") for line in lines if not line.startswith("B")) < 80

@@ -95,10 +95,12 @@ TX by the off switches' coupling; the DAC applies its transconductance table; th
 it at a 10 ps step. The least-squares picker (fultap_pick.sv) works on the model's tap responses, taken from a
 Gaussian transmit pulse on a 0.25 MHz grid.
 
-Every bench that holds the tap's sampled path runs trap integration with reltol 1e-3 and chgtol 1e-16, and fits
+Every bench that holds the tap's sampled path runs trap integration with reltol 1e-3 and chgtol 1e-15, and fits
 the 5 MHz tone after averaging each waveform over one ring turn, from 65 ns on; the gain figures of the trim
-benches also carry the tone's third harmonic in the fit. Halving step and tolerances moves the full-scale gain by
-less than 0.05 %, and gear against trap by less than 0.05 % (doc/notes: sim_charge_tolerance, tone_fit_images).
+benches also carry the tone's third harmonic in the fit. In hand runs of the trim bench's deck on the extracted tap,
+halving step and tolerances moved the full-scale gain by at most 0.07 % and gear against trap by at most 0.09 % at
+the three corners; chgtol 1e-16, the setting before, took half as many time points again (doc/notes:
+sim_charge_tolerance, tone_fit_images).
 
 ## 3. Drawn tap
 
@@ -132,7 +134,8 @@ targets repeat longer records whose results doc/notes keeps; none gates CI.
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make convergence` | full-scale gain with the chosen integration settings, halved, with gear, with the old settings and a tight reference, at tt, ss_cold and ff_hot | doc/notes/sim_charge_tolerance.md |
+| `make convergence` | full-scale gain with the chosen integration settings, halved, with gear, with the finer setting before them, with the next looser chgtol and a tight reference, at tt, ss_cold and ff_hot | doc/notes/sim_charge_tolerance.md |
+| `make model-step` | the model's tap gains and phases at each delay code and channel A's cancellation, at its 10 ps step and at 5 ps, at every corner | doc/notes/model_step.md |
 | `make windows` | delay codes 0 and 4 with the phase generator's shortest and longest clock-to-output, at every corner | doc/notes/phase_clock_to_output.md |
 | `make offset` | the output offset of 20 mismatch samples at ss_cold, split by block | doc/notes/output_offset_sinks.md |
 | `make trim-law` | the trimrange bench at ss_cold, written into the procedure's law fultap/trim_law.txt | the law file |

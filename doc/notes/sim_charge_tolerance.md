@@ -40,3 +40,46 @@ run on one core of a loaded machine.
 
 The chosen setting lies within 0.05 % of the reference, of its halved self and of gear at every corner, so the gain
 figures are settled to the 0.1 % that a figure needs, against the 0.3 % that the trim and model budgets allow.
+
+## chgtol 1 fC
+
+The clean-clone run of c33bccf spent about 770 ngspice core-minutes, twice the bar, and the cost of a run is
+time points times device loads. Hand runs of the trim bench's deck (benches/tapgain.sp, trim 8, code +31, the
+first window from 65 ns, 127.5 ns) on that run's extracted netlists, one run a core on an otherwise idle machine,
+compared looser settings against the chosen one and a tight gear reference. At ss_cold:
+
+| Method | reltol | chgtol | xtrtol | Largest step | Gain | Against the reference | Time points |
+|---|---|---|---|---|---|---|---|
+| trap (previous) | 1e-3 | 1e-16 | 7 | 50 ps | 0.99809 | +0.040 % | 8436 |
+| trap, halved | 5e-4 | 5e-17 | 7 | 25 ps | 0.99790 | +0.021 % | 13045 |
+| gear | 1e-3 | 1e-16 | 7 | 50 ps | 0.99745 | -0.024 % | 12522 |
+| trap | 2e-3 | 1e-16 | 7 | 50 ps | 0.99830 | +0.061 % | 6101 |
+| trap (chosen) | 1e-3 | 1e-15 | 7 | 50 ps | 0.99812 | +0.043 % | 5556 |
+| trap, halved | 5e-4 | 5e-16 | 7 | 25 ps | 0.99781 | +0.012 % | 9376 |
+| gear | 1e-3 | 1e-15 | 7 | 50 ps | 0.99721 | -0.048 % | 8139 |
+| trap | 1e-3 | 1e-15 | 7 | 100 ps | 0.99879 | +0.110 % | 5317 |
+| trap | 2e-3 | 1e-15 | 7 | 50 ps | 0.99505 | -0.265 % | 4089 |
+| trap | 1e-3 | 3e-15 | 7 | 50 ps | 0.99370 | -0.400 % | 4417 |
+| trap | 1e-3 | 1e-16 | 14 | 50 ps | 0.99744 | -0.025 % | 6100 |
+| trap | 1e-3 | 1e-16 | 20 | 50 ps | 0.99977 | +0.208 % | 5327 |
+| trap | 1e-3 | 1e-15 | 14 | 50 ps | 0.99704 | -0.065 % | 4083 |
+| trap | 1e-3 | 1e-15 | 20 | 50 ps | 1.00056 | +0.288 % | 3843 |
+| gear (reference) | 5e-5 | 1e-17 | 7 | 25 ps | 0.99769 | | 46075 |
+
+At tt and ff_hot the chosen setting against its halved self and gear:
+
+| Corner | chgtol 1e-16 | chgtol 1e-15 | halved | gear | halved move | gear move |
+|---|---|---|---|---|---|---|
+| tt | 1.01746 | 1.01761 | 1.01830 | 1.01841 | +0.068 % | +0.079 % |
+| ss_cold | 0.99809 | 0.99812 | 0.99781 | 0.99721 | -0.031 % | -0.091 % |
+| ff_hot | 1.01886 | 1.01851 | 1.01846 | 1.01879 | -0.005 % | +0.027 % |
+
+Decision: the decks that include benches/macro_bench.sp, and the delay cell's block run, run trap with reltol 1e-3
+and chgtol 1e-15: a third fewer time points than chgtol 1e-16, within 0.1 % of its halved self and of gear at every
+corner, so the full-scale gain stays a settled figure. It is not far from an edge: three times the charge
+tolerance, twice reltol, or xtrtol 20 each move the gain by 0.2 to 0.4 %, so no looser setting is taken, and
+`make convergence` keeps the chosen, halved, gear, finer (1e-16), looser (3e-15) and reference runs side by side
+and prints whether the chosen gain moves by less than 0.1 % under the two checks.
+
+xtrtol counts only on the deck's first `.option` line that sets it: the same value on an option line appended by a
+bench changed no time point, while 20 on the first line cut a 40 ns run from 2491 to 1596 points.
