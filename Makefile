@@ -27,18 +27,10 @@ build/rtl/fultap_phase.vvp: rtl/fultap_phase.sv rtl/fultap_phase_cosim.sv
 
 rtl: build/rtl/fultap_phase.vvp
 
-MODEL_SOURCES := rtl/fultap_phase.sv model/fultap_delay_model.sv model/fultap_dac_model.sv \
-                 model/fultap_tia_model.sv model/fultap_canceller_model.sv model/fultap_model_bench.sv
-
-build/model/fultap_model.vvp: $(MODEL_SOURCES)
-	mkdir -p build/model
-	iverilog -g2012 -o $@ $^
-
-build/model/fultap_pick.vvp: model/fultap_pick.sv model/fultap_pick_run.sv
-	mkdir -p build/model
-	iverilog -g2012 -o $@ $^
-
-model: build/model/fultap_model.vvp build/model/fultap_pick.vvp
+# the real-number model and the picker compile; fultap/model_run.py holds
+# their source lists and every bench builds its own copy in its run folder
+model:
+	$(PYTHON) -m fultap.model_run build/model
 
 tables:
 	$(PYTHON) tables/make_tables.py
@@ -60,11 +52,11 @@ doc/%_layout.png: build/gds/%.gds layout/plot.py
 # Runs
 # ---------------------------------------------------------------------------
 
-canceller: deps all
+canceller: deps all layout
 	signoff sim signoff/fultap.toml cancel --corner tt
 
 # five tone periods at every corner, 1 MHz bins; too long for CI
-sfdr-long: deps all
+sfdr-long: deps all layout
 	signoff sim signoff/fultap.toml sfdr_long --at periods=5
 
 # ---------------------------------------------------------------------------
@@ -73,19 +65,19 @@ sfdr-long: deps all
 # Longer runs whose results doc/notes keeps; none gates CI.
 
 # full-scale gain against integration settings
-convergence: deps all
+convergence: deps all layout
 	signoff sim signoff/fultap.toml convergence --corner tt,ss_cold,ff_hot -j 1 --out build/records/convergence
 
 # the real-number model at its 10 ps step and at 5 ps
-model-step: deps all
+model-step: deps all layout
 	signoff sim signoff/fultap.toml model_step --corner tt,ss_cold,ff_hot -j 3 --out build/records/model_step
 
 # output offset of 20 mismatch samples, split by block
-offset: deps all
+offset: deps all layout
 	signoff sim signoff/fultap.toml offset --corner ss_cold --samples 20 -j 2 --out build/records/offset
 
 # switch windows at both ends of the flip-flop clock-to-output
-windows: deps all
+windows: deps all layout
 	signoff sim signoff/fultap.toml windows --corner tt,ss_cold,ff_hot -j 3 --out build/records/windows
 
 # each block's shortest bench at the crossed corners, into doc/crossed_corners.rst
@@ -97,7 +89,7 @@ model-records: deps all layout
 	signoff sim signoff/fultap.toml model_records --corner tt,ss_cold,ff_hot -j 3 --out build/records/model
 
 # summing-node noise estimate from .noise at tt, ss_cold and ff_hot
-noise: deps layout
+noise: deps all layout
 	signoff sim signoff/fultap.toml stability --corner tt,ss_cold,ff_hot -j 2 --out build/records/noise/headers
 	@for corner in tt ss_cold ff_hot; do \
 	    folder=build/records/noise/$$corner; mkdir -p $$folder; \

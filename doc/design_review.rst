@@ -30,7 +30,7 @@ the covering part is listed in the sign-off's pending list.
        DAC tails leave saturation and HD3 reaches -34 to -44 dBc.
      - high
      - TX CM = VCM = 0.15 V ±0.05 V; DAC units at gm/ID 15 to 20 with tail Vsd ≥ 0.2 V; track switches W/L ≥ 240.
-     - met on the schematic in the CI run: sfdr 61.5, 56.1 and 60.0 dB at tt, ss_cold and ff_hot; TX CM 0.20 V at ss_cold in the sfdr_tx_cm_high row
+     - met on the extracted tap: rows sfdr at every corner and sfdr_tx_cm_high (TX CM 0.20 V) at ss_cold, in the results table of the README and the datasheet
      - tap bench (sfdr) at every corner, and at TX CM 0.20 V at ss_cold
    * - DR-2
      - Track bits change on the edge that closes the previous track window, so a short AND pulse re-tracks a path
@@ -38,7 +38,7 @@ the covering part is listed in the sign-off's pending list.
      - high
      - Phase generator clocked from the end of the gating buffer; windows are delayed ANDs; one bottom plate and
        switch per side.
-     - met on the schematic: the delay bench in CI counted no bad frame and no overlap at any corner. Open: the co-simulated phase generator's 1 ns output delay stands in for the flip-flops' clock-to-output, since CKL is now taken after the clock buffer's input stage; real flip-flops need CKL about 0.7 ns behind CKI again
+     - met on the extracted tap: row delay_error in the results table of the README and the datasheet, and the tap bench's window counts (window_bad_frames, window_overlaps) at every corner; the co-simulated outputs now follow CKL by the kit flip-flop's clock-to-output, 0.13 ns in the sign-off benches and both 0.13 and 1.26 ns in make windows (doc/notes, phase_clock_to_output)
      - tap bench window counts and delay_error at every corner
    * - DR-3
      - Fixed summing-node sinks let SUM follow the tail-to-sink balance and allow a latched state with SUM near
@@ -46,14 +46,14 @@ the covering part is listed in the sign-off's pending list.
      - high
      - Summing-node CM loop drives the sinks; CMFB on the second-stage loads; start-up judged against a forced
        start, and no figure below half of it.
-     - met on the schematic: sum_pm_cm 68.6 to 77.0 deg in the clean-clone run at 031d31b, after the controlled sinks were lengthened (C-9), and SUM released from 0.9 V returns to VOCM at every corner
+     - met on the schematic TIA and bias: row sum_pm_cm at every corner in the results table of the README and the datasheet, after the controlled sinks were lengthened (C-9); the startup_time row gives no figure if SUM stays latched high after its release from 0.9 V, and it has one at every corner
      - sum_pm_cm (stability bench); startup bench from a ramp and from SUM forced to 0.9 V
    * - DR-4
      - A trim that adds capacitance to the hold node gives an uneven law and only -10.0 % of range.
      - medium
      - TRIM moves capacitance between the sampling paths and a reset array, keeping K constant, so the gain is
        linear in the code.
-     - met on the schematic in the CI run: 20 of 20 mismatch samples within 2 % after trim at ss_cold; the steps above code 8 are 4.6 % larger than those below it (trimrange bench, ss_cold)
+     - met on the extracted tap: rows trim_yield, trim_range_up, trim_range_down and trim_carry_dnl at ss_cold in the results table of the README and the datasheet
      - trim procedure tests; trim_yield; trim range rows
    * - DR-5
      - Off units leaving the hold node made the hold capacitance, and so the tap delay, move with the weight.
@@ -79,8 +79,8 @@ the covering part is listed in the sign-off's pending list.
        twice or not at all.
      - medium
      - Reset released through two flip-flops; self-correcting ring; DSEL synchronised and loaded once per turn.
-     - not built
-     - logic bench (not built)
+     - met: rows logic_bench and logic_reset in the results table of the README and the datasheet; the self-checking bench releases RSTN in every phase and half and steps DSEL between every pair of codes in every phase and half (doc/notes, logic_bench)
+     - logic bench (logic_bench, logic_reset)
    * - DR-9
      - VCM and VOCM made from bias currents in rppd move by up to ±40 % over corners.
      - medium
@@ -97,7 +97,7 @@ the covering part is listed in the sign-off's pending list.
      - Stability shown at 1 pF said nothing of heavier output loads.
      - low
      - OUTP/OUTN load 0.5 to 2 pF; stability shown at 2 pF.
-     - met on the schematic in the CI run: tia_pm_dm 62.1 deg and tia_pm_cm 88.0 deg at worst, with 2 pF on each output
+     - met on the schematic TIA with the extracted DACs: rows tia_pm_dm and tia_pm_cm at every corner with 2 pF on each output, in the results table of the README and the datasheet
      - tia_pm_dm and tia_pm_cm at 2 pF
    * - DR-12
      - The hold-node rule Cs ≥ 3 (Ch + 2Ct) could not be met and was not the pole's formula.
@@ -111,8 +111,8 @@ the covering part is listed in the sign-off's pending list.
      - medium
      - Cu = Cs0/45 (+13 % before parasitics, 1.89 % steps); the trim range bench measures codes 0, 8 and 15 and
        the project's rows trim_range_up and trim_range_down fail below ±10 %.
-     - met on the schematic in the CI run: +13.8 % and -15.1 % at ss_cold (trimrange bench); the same rows on the extracted tap are open
-     - trimrange bench at every corner (schematic; extracted tap not built)
+     - met on the extracted tap: rows trim_range_up and trim_range_down at ss_cold (trimrange bench) and the drawn tap's cell_trim_range at every corner (tapcell bench), in the results table of the README and the datasheet
+     - trimrange bench at ss_cold; tapcell bench at every corner
 
 2. Review of the first cut
 ==========================
@@ -136,7 +136,7 @@ the circuits through again and found the cases below. Status and covering runs a
      - high
      - One scaled loading delay cell for three in the one-tap bench; a second trim run only where the
        procedure moves the code; the first window at 65 ns instead of a longer settling.
-     - unmet after three recorded attempts: 527 core-minutes in the clean-clone run at 031d31b, and 647 for the rows of the run at ba048f8, which replaced the tap characterisations by block runs and added the model_gain bench (about 50 minutes a corner); the runs that no rearrangement removes came to about 377 at the settled accuracy before it (CPU note in doc/notes); see the README for the minutes of each bench
+     - unmet after three recorded attempts (sim_cpu in the pending list); each bench's core-minutes in the run that the results table names stand in that table's second part, and the history of the cost in doc/notes, simulation_cost_bar
      - CPU of each bench and the CI time in the README
    * - C-2
      - The full-scale gain of one trim sample moved by 1.2 % between gear and trap and with a halved step,
@@ -167,13 +167,13 @@ the circuits through again and found the cases below. Status and covering runs a
        ramp could not show.
      - medium
      - The bench runs bias, TIA, clocking, the four delay cells and four real DACs at code 0 from a supply ramp with the clock held and reset asserted; the ideal-tail stress stays as an added case.
-     - met: start-up in 0.89, 0.93 and 0.85 µs at tt, ss_cold and ff_hot with the least DAC tail at 0.42, 0.30 and 0.51 V of Vsd (startup bench, extracted delay cells and DACs, clean-clone run at 031d31b)
+     - met: row startup_time at every corner in the results table of the README and the datasheet (startup bench, extracted delay cells and DACs); the bench also prints the least DAC tail Vsd
      - startup bench at every corner
    * - C-6
      - The stability bench fed the TIA from an ideal 10 µA and an ideal VOCM.
      - low
      - IBT, VOCM, VCM and the DAC references come from fultap_bias.
-     - met: pm_dm 63.8, 63.3 and 63.7 deg, pm_cm 90 deg or more and the summing-node CM loop 68.6 deg or more, at tt, ss_cold and ff_hot (stability bench, extracted DACs, clean-clone run at 031d31b)
+     - met: rows tia_pm_dm, tia_pm_cm and sum_pm_cm at every corner in the results table of the README and the datasheet (stability bench, extracted DACs)
      - stability bench at every corner
    * - C-7
      - Four rows of this table (DR-10 to DR-13) carried the status of DR-1.
@@ -231,7 +231,7 @@ findings and their state follow.
      - high
      - The budget counts simulated nanoseconds at the measured cost and includes the faults; the bar is
        360 core-minutes with an aim of 240.
-     - unmet after three recorded attempts: 527 core-minutes in the clean-clone run at 031d31b, and 647 for the rows of the run at ba048f8, which replaced the tap characterisations by block runs and added the model_gain bench (about 50 minutes a corner); the runs that no rearrangement removes came to about 377 at the settled accuracy before it (CPU note in doc/notes); see the README for the minutes of each bench
+     - unmet after three recorded attempts (sim_cpu in the pending list); each bench's core-minutes in the run that the results table names stand in that table's second part, and the history of the cost in doc/notes, simulation_cost_bar
      - CPU of each bench and the clean-clone CI time in the README
    * - R2-2
      - A 0.1 % convergence demand with a 1.2 % spread would have needed a quarter of the step and about
@@ -245,7 +245,7 @@ findings and their state follow.
      - Ten or more stages of the model's agreement bench would need about 49 minutes in one run.
      - medium
      - Nine stages: codes 0 to 4 at full scale, one smaller weight of each sign, trims 0 and 15.
-     - built as two one-tap runs (five delay stages, then the weights +13 and -21 and trims 0 and 15 at delay code 2), because one run of nine stages would pass the 25-minute cap as well; with block runs of about 13 minutes the bench takes about 50 minutes a corner, over the cap (sim_cpu in the pending list); worst error 0.090 / 0.102 / 0.120 dB at tt / ss_cold / ff_hot in the clean-clone run at ba048f8 (doc/notes, model_gain_agreement)
+     - superseded: the tap bench compares the model over seven stages in one one-tap run a corner, and the trimrange bench compares trims 0 and 15 (section 4, R3-3); rows model_gain and model_gain_trim in the results table of the README and the datasheet
      - tap bench at every corner (seven stages), trimrange bench (trims 0 and 15)
    * - R2-4
      - An UPDATE strobe races its synchronised data and can load a TRIM of 0000 for 0111 to 1000.

@@ -14,8 +14,6 @@ import numpy as np
 
 from fultap import model_run
 
-ROOT = Path(__file__).resolve().parent.parent
-PICKER = [ROOT / "model/fultap_pick.sv", ROOT / "model/fultap_pick_run.sv"]
 ModelError = model_run.ModelError
 
 # bench channels: (gain in full-scale units, delay after the code-0 latency in ns)
@@ -98,14 +96,6 @@ def channel_paths(channel, responses, transimpedance):
 # Picking
 # ---------------------------------------------------------------------------
 
-def build_picker(folder):
-    target = Path(folder) / "fultap_pick.vvp"
-    run = subprocess.run(["iverilog", "-g2012", "-o", str(target), *map(str, PICKER)], capture_output=True, text=True)
-    if run.returncode:
-        raise ModelError(f"iverilog: {run.stderr.strip()}")
-    return target
-
-
 def write_responses(path, responses, channel, gm, fit_mhz, grid_mhz=GRID_MHZ):
     lines = [f"point {n} {f:.4f} {h.real:.10e} {h.imag:.10e}" for n, (f, h) in enumerate(zip(grid_mhz, channel))]
     for code, values in enumerate(responses):
@@ -131,7 +121,7 @@ def pick(folder, responses, channel, gm, fit_mhz=10.0):
     """Delay and weight codes of the four taps by least squares on the model's tap responses."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    program = build_picker(folder)
+    program = model_run.build_picker(folder)
     path = folder / f"responses_{fit_mhz:g}.txt"
     write_responses(path, responses, channel, gm, fit_mhz)
     run = subprocess.run(["vvp", "-n", str(program), f"+responses={path}"], capture_output=True, text=True,

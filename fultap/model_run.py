@@ -9,8 +9,12 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# the model's sources, the phase generator's own RTL first, and the picker's;
+# every build of the model, and make model, compiles these lists
 SOURCES = [ROOT / "rtl/fultap_phase.sv"] + [ROOT / f"model/{name}.sv" for name in (
     "fultap_delay_model", "fultap_dac_model", "fultap_tia_model", "fultap_canceller_model", "fultap_model_bench")]
+PICKER_SOURCES = [ROOT / "model/fultap_pick.sv", ROOT / "model/fultap_pick_run.sv"]
 
 TAPS = 4
 RESET_NS = 5.05      # the decks release RSTN with a ramp from 5 to 5.1 ns
@@ -24,15 +28,24 @@ class ModelError(RuntimeError):
     """The model did not build, run or answer."""
 
 
-def build(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    target = folder / "fultap_model.vvp"
-    run = subprocess.run(["iverilog", "-g2012", f"-Pfultap_model_bench.STEP_NS={STEP_NS!r}", "-o", str(target),
-                          *map(str, SOURCES)], capture_output=True, text=True)
+def compile_vvp(sources, target, parameters=()):
+    """Icarus build of sources into target; parameters are NAME=VALUE overrides (-P)."""
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    run = subprocess.run(["iverilog", "-g2012", *(f"-P{parameter}" for parameter in parameters), "-o", str(target),
+                          *map(str, sources)], capture_output=True, text=True)
     if run.returncode:
         raise ModelError(f"iverilog: {run.stderr.strip()}")
     return target
+
+
+def build(folder):
+    """The model bench at STEP_NS, in folder."""
+    return compile_vvp(SOURCES, Path(folder) / "fultap_model.vvp", [f"fultap_model_bench.STEP_NS={STEP_NS!r}"])
+
+
+def build_picker(folder):
+    return compile_vvp(PICKER_SOURCES, Path(folder) / "fultap_pick.vvp")
 
 
 def stage_line(start_ns, delays, codes, trims):
@@ -66,3 +79,14 @@ def run(folder, name, parameters, stages, stop_ns, tones=((TONE_AMPLITUDE, 5.0),
     if data.shape[1] != 4 or data.shape[0] < 8 or not np.all(np.isfinite(data)):
         raise ModelError(f"{target}: expected time, TX, OUT and reference columns")
     return data[:, 0] * 1e-9, data[:, 1], data[:, 2], data[:, 3]
+
+
+if __name__ == "__main__":
+    # make model: the model and the picker compile
+    import sys
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/model")
+    try:
+        print(build(folder))
+        print(build_picker(folder))
+    except ModelError as error:
+        sys.exit(f"model: {error}")
