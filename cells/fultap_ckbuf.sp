@@ -18,29 +18,25 @@ XMP  Y  A  VDDD  VDDD  sg13_lv_pmos  w={wp}  l={l}  ng=1  ad={wp*0.34u}  as={wp*
 
 .subckt fultap_ckbuf VDDD VSSD CK CKI CKBI CKL
 
-* input stage
-* 1/2 um, about 3 fF on the pin
+* input stage, about 3 fF on the pin
 XIN    VDDD VSSD  CK     CKB1   fultap_ckbuf_inv  wn=1u    wp=2u
 
-* CKBI branch, three stages
-* taper of 4; 8/16 um into about 200 fF of gating and wire, 65 ps at tt and 94 ps at ss_cold (delay table)
+* CKBI branch, 65 ps at tt and 94 ps at ss_cold into about 200 fF
 XBM    VDDD VSSD  CKB1   CK2    fultap_ckbuf_inv  wn=2u    wp=4u
 XBO    VDDD VSSD  CK2    CKBI   fultap_ckbuf_inv  wn=8u    wp=16u
 
 * CKI branch, four stages
-* the extra small stage costs about 50 ps of skew, covered by the window delay
+* The extra small stage costs about 50 ps of skew, which the window delay covers.
 XAS    VDDD VSSD  CKB1   CK3    fultap_ckbuf_inv  wn=0.5u  wp=1u
 XAM    VDDD VSSD  CK3    CKB3   fultap_ckbuf_inv  wn=2u    wp=4u
 XAO    VDDD VSSD  CKB3   CKI    fultap_ckbuf_inv  wn=8u    wp=16u
 
 * phase generator clock
-* A copy of the CKI output stage, so the phase bits change one flip-flop
-* clock-to-output after the edge that closes their windows at the gates.
-* 2/4 um for the bridge input and wire.
+* CKL copies the CKI output stage, so the phase bits change one flip-flop
+* clock-to-output after the edge that closes their windows.
 XLB    VDDD VSSD  CKB3   CKL    fultap_ckbuf_inv  wn=2u    wp=4u
 
-* wire loads
-* short local nets inside the buffer
+* local wire loads
 Cw_ckb1  CKB1  VSSD  5f
 Cw_ckl   CKL   VSSD  20f
 

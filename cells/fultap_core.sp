@@ -31,9 +31,7 @@ XPHASE  CKL RSTN
 
 XWIN    VDDD VSSD CKI CKBI TRK0 TRK1 TRK2 TRK3 TRK4 T0 T1 T2 T3 T4 B0 B1 B2 B3 B4 RST CON  fultap_drv_windows
 
-* wire loads
-* 0.2 fF/um: TX and summing buses along four taps (200 um), clock spine
-* into the drivers (150 um)
+* wire loads, 200 um buses and 150 um clock spine at 0.2 fF/um
 Cw_txp   TXP   VSSA  40f
 Cw_txn   TXN   VSSA  40f
 Cw_sump  SUMP  VSSA  40f

@@ -8,20 +8,15 @@
 
 .subckt fultap_dac_unit VDDA VSSA GP GN DP DN TG
 
-* split tails
-* 5 uA from the 2:1 mirror, gm/ID 10.5 and Vdsat 0.18 V at 1.25 uA/um
-* (gmid_pmos, L 1u); L 1u keeps gds low down to Vsd 0.2 V
+* split tails, 5 uA; L 1u keeps gds low down to Vsd 0.2 V
 XMTP  SP  TG  VDDA  VDDA  sg13_lv_pmos  w=4u  l=1u    ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 XMTN  SN  TG  VDDA  VDDA  sg13_lv_pmos  w=4u  l=1u    ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 
-* input pair
-* gm/ID 15.5 at 1.25 uA/um (gmid_pmos, between L 0.25u and 0.5u), 18 at
-* ss_cold; the sources stay low enough for 0.28 V on the tails there
+* input pair, gm/ID 15.5, leaving 0.28 V on the tails at ss_cold
 XMP   DP  GP  SP    VDDA  sg13_lv_pmos  w=4u  l=0.3u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 XMN   DN  GN  SN    VDDA  sg13_lv_pmos  w=4u  l=0.3u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 
-* degeneration
-* 67 kohm, gm R/2 2.5: unit Gm about 19.4 uS, so the tap sits at 1.0 V/V near trim 8
+* 67 kohm, gm R/2 2.5: tap gain 1.0 V/V near trim 8
 XRS   SP  SN  VSSA  rppd  w=0.5u  l=132u  b=0
 
 .ends fultap_dac_unit
@@ -33,7 +28,7 @@ XRS   SP  SN  VSSA  rppd  w=0.5u  l=132u  b=0
 
 .subckt fultap_dac_sign VSSA DP DN SUMP SUMN STRAIGHT CROSSED wsw=0.5u
 
-* 0.5u per unit carried: Ron x I 10 mV at tt, under 25 mV at ss_cold
+* 0.5u per unit: Ron x I under 25 mV at ss_cold
 XMSPN  DP  STRAIGHT  SUMN  VSSA  sg13_lv_nmos  w={wsw}  l=0.13u  ng=1  ad={wsw*0.34u}  as={wsw*0.34u}  pd={2*(wsw+0.34u)}  ps={2*(wsw+0.34u)}
 XMSNP  DN  STRAIGHT  SUMP  VSSA  sg13_lv_nmos  w={wsw}  l=0.13u  ng=1  ad={wsw*0.34u}  as={wsw*0.34u}  pd={2*(wsw+0.34u)}  ps={2*(wsw+0.34u)}
 XMSPP  DP  CROSSED   SUMP  VSSA  sg13_lv_nmos  w={wsw}  l=0.13u  ng=1  ad={wsw*0.34u}  as={wsw*0.34u}  pd={2*(wsw+0.34u)}  ps={2*(wsw+0.34u)}
@@ -74,8 +69,7 @@ XMNB2  NB   B2  VSSD  VSSA  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1  ad=0.204p  as=0
 
 .subckt fultap_dac VDDA VSSA VDDD VSSD HOLDP HOLDN SUMP SUMN VCM IBIAS C0 C1 C2 C3 C4 C5
 
-* tail reference
-* two tail devices in parallel, so each tail carries half of IBIAS
+* tail reference, each tail carries half of IBIAS
 XMREF  IBIAS  IBIAS  VDDA  VDDA  sg13_lv_pmos  w=8u  l=1u  ng=2  ad=1.52p  as=2.72p  pd=8.76u  ps=17.36u
 
 * code complements and restored levels
@@ -92,7 +86,7 @@ XIT3  VDDD VSSD VSSA C3B  C3T  fultap_dac_inv
 XIT4  VDDD VSSD VSSA C4B  C4T  fultap_dac_inv
 XIT5  VDDD VSSD VSSA C5B  C5T  fultap_dac_inv
 
-* second-half sign, equal to C5 when the bit is on and opposite when off
+* second-half sign: C5 when the bit is on, its inverse when off
 XSB1  VDDD VSSD VSSA C1T C5T C1B C5B  CROSS1B  fultap_dac_aoi22
 XSB2  VDDD VSSD VSSA C2T C5T C2B C5B  CROSS2B  fultap_dac_aoi22
 XSB3  VDDD VSSD VSSA C3T C5T C3B C5B  CROSS3B  fultap_dac_aoi22
@@ -102,8 +96,7 @@ XSC2  VDDD VSSD VSSA CROSS2B  CROSS2  fultap_dac_inv
 XSC3  VDDD VSSD VSSA CROSS3B  CROSS3  fultap_dac_inv
 XSC4  VDDD VSSD VSSA CROSS4B  CROSS4  fultap_dac_inv
 
-* LSB gate switches
-* W/L 4, no DC through them and only one unit's gate to charge
+* LSB gate switches, one unit's gates
 XMG0P  G0P  C0T  HOLDP  VSSA  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u
 XMG0N  G0N  C0T  HOLDN  VSSA  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u
 XMQ0P  G0P  C0B  VCM    VSSA  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u

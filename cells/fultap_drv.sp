@@ -31,21 +31,17 @@ XMPC  Y    C  VDDD  VDDD  sg13_lv_pmos  w={wp}  l=0.13u  ng=1  ad={wp*0.34u}  as
 * ===========================================================================
 * Delayed AND windows
 * ===========================================================================
-* OUT is EN AND CLK AND their delayed AND, so it opens after the chain and
-* closes with the first input to fall; an overlap shorter than the chain
-* (150 ps at tt, 110 ps at ff_hot, 230 ps at ss_cold) never reaches a switch.
-* The clock enters the last gate directly, so the closing edge is two gates
-* behind CK.
+* OUT is EN AND CLK AND their delayed AND, so an overlap shorter than the
+* chain (150 ps at tt, 110 ps at ff_hot, 230 ps at ss_cold) never reaches a
+* switch. The window closes two gates behind CK.
 
 .subckt fultap_drv_gate VDDD VSSD EN CLK OUT wn=4u wp=8u
 
 * enable and clock
-* 0.6/0.6 um stack, light load on the CK net
 XAND   VDDD VSSD  EN CLK  BOTHB  fultap_drv_nand
 
-* opening delay
-* five 0.5/1 um stages; with the NAND they set the filter width, and they
-* hold a release window shut until the top-plate window of its path has closed
+* opening delay, sets the filter width
+* It also holds a release window shut until its path's top-plate window has closed.
 XD1    VDDD VSSD  BOTHB  D1  fultap_drv_inv  wn=0.5u  wp=1u
 XD2    VDDD VSSD  D1     D2  fultap_drv_inv  wn=0.5u  wp=1u
 XD3    VDDD VSSD  D2     D3  fultap_drv_inv  wn=0.5u  wp=1u
@@ -53,7 +49,6 @@ XD4    VDDD VSSD  D3     D4  fultap_drv_inv  wn=0.5u  wp=1u
 XD5    VDDD VSSD  D4     D5  fultap_drv_inv  wn=0.5u  wp=1u
 
 * window and switch driver
-* 2.5 um NAND3, 40 ps into the output inverter gate
 XWIN   VDDD VSSD  EN CLK D5  WINB  fultap_drv_nand3
 XOUT   VDDD VSSD  WINB  OUT   fultap_drv_inv  wn={wn}  wp={wp}
 
@@ -68,17 +63,14 @@ XOUT   VDDD VSSD  WINB  OUT   fultap_drv_inv  wn={wn}  wp={wp}
 .subckt fultap_drv_shared VDDD VSSD EN CLK OUT LATE
 
 * bottom-plate window
-* the delayed AND of the phase bit and CKB
 XWIN   VDDD VSSD  EN CLK  BW  fultap_drv_gate
 
 * top-plate window
-* The bottom-plate window two gates later, so it closes about 60 ps after it
-* and passes no pulse that the bottom-plate window did not.
+* It closes about 60 ps after the bottom-plate window and passes no pulse that one did not.
 XL1    VDDD VSSD  BW   BWB   fultap_drv_inv  wn=2u  wp=4u
 XLI    VDDD VSSD  BWB  TW    fultap_drv_inv  wn=4u  wp=8u
 
-* output buffers
-* taper of 3 to 16/32 um, 40 ps edges on eight 31 um gates and 40 fF of wire
+* output buffers, 40 ps edges on eight 31 um gates
 XB1    VDDD VSSD  BW   BW1   fultap_drv_inv  wn=5u   wp=10u
 XB2    VDDD VSSD  BW1  OUT   fultap_drv_inv  wn=16u  wp=32u
 XT1    VDDD VSSD  TW   TW1   fultap_drv_inv  wn=5u   wp=10u
@@ -100,12 +92,10 @@ XTRK3  VDDD VSSD  TRK3 CKBI  B3 T3  fultap_drv_shared
 XTRK4  VDDD VSSD  TRK4 CKBI  B4 T4  fultap_drv_shared
 
 * reset array windows
-* 2/4 um output, two array switches per side in four cells
 XRST   VDDD VSSD  VDDD CKBI  RST  fultap_drv_gate  wn=2u  wp=4u
 XCON   VDDD VSSD  VDDD CKI   CON  fultap_drv_gate  wn=2u  wp=4u
 
-* wire loads
-* 0.2 fF/um, shared windows along four delay cells (200 um)
+* wire loads, 200 um at 0.2 fF/um
 Cw_t0   T0   VSSD  40f
 Cw_t1   T1   VSSD  40f
 Cw_t2   T2   VSSD  40f
@@ -128,7 +118,6 @@ Cw_con  CON  VSSD  40f
 .subckt fultap_drv_tap VDDD VSSD CKI REL0 REL1 REL2 REL3 REL4 TRIM0 TRIM1 TRIM2 TRIM3 R0 R1 R2 R3 R4 TR0 TR1 TR2 TR3 TRB0 TRB1 TRB2 TRB3
 
 * release windows, CK high
-* 4/8 um output for the four release switch gates of a path
 XREL0  VDDD VSSD  REL0 CKI  R0  fultap_drv_gate
 XREL1  VDDD VSSD  REL1 CKI  R1  fultap_drv_gate
 XREL2  VDDD VSSD  REL2 CKI  R2  fultap_drv_gate
@@ -136,7 +125,6 @@ XREL3  VDDD VSSD  REL3 CKI  R3  fultap_drv_gate
 XREL4  VDDD VSSD  REL4 CKI  R4  fultap_drv_gate
 
 * trim levels
-* minimum size, static levels only
 XTB0  VDDD VSSD  TRIM0  TRB0  fultap_drv_inv
 XTB1  VDDD VSSD  TRIM1  TRB1  fultap_drv_inv
 XTB2  VDDD VSSD  TRIM2  TRB2  fultap_drv_inv

@@ -26,9 +26,8 @@ ALOGIC  [ckl_d rstn_d dsel0_d dsel1_d dsel2_d dsel3_d dsel4_d dsel5_d dsel6_d ds
 +        rel7_d rel8_d rel9_d rel10_d rel11_d rel12_d rel13_d rel14_d rel15_d rel16_d rel17_d
 +        rel18_d rel19_d]  null  fultap_phase_vvp
 
-* The output delay is the flip-flops' clock-to-output less the 25 ps that
-* the output bridge's edge takes to mid-supply. The benches set tcq from the
-* kit's Liberty (tables/flop_tcq.py).
+* The delay is the flip-flops' clock-to-output less the 25 ps that the output
+* bridge's edge takes to mid-supply. The benches set tcq from the kit's Liberty.
 .model fultap_phase_vvp d_cosim simulation="ivlng" delay={tcq-25p} sim_args=["$ROOT/build/rtl/fultap_phase.vvp"]
 
 * ---------------------------------------------------------------------------

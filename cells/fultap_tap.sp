@@ -16,8 +16,7 @@ XDEL  VDDA VSSA TXP TXN HOLDP HOLDN VCM
 XDAC  VDDA VSSA VDDD VSSD HOLDP HOLDN SUMP SUMN VCM IBIAS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 +     fultap_dac
 
-* wire loads
-* 0.2 fF/um, hold bus from the delay cell across the DAC array, 100 um
+* hold bus wire, 100 um at 0.2 fF/um
 Cw_holdp  HOLDP  VSSA  20f
 Cw_holdn  HOLDN  VSSA  20f
 

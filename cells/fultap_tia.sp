@@ -27,11 +27,11 @@ XMT    TAIL  IBIAS VDDA VDDA sg13_lv_pmos w=100u l=0.5u  ng=10 ad=29p   as=29p  
 XM1    XP    SUMP  TAIL  TAIL sg13_lv_pmos w=48u  l=0.25u ng=8  ad=13.9p as=13.9p pd=96.6u  ps=96.6u
 XM2    XN    SUMN  TAIL  TAIL sg13_lv_pmos w=48u  l=0.25u ng=8  ad=13.9p as=13.9p pd=96.6u  ps=96.6u
 
-* loads, gm/ID 12 at 100 uA; L 0.5u for ro and to mirror into the second stage
+* loads, gm/ID 12 at 100 uA, L 0.5u to mirror into XM5 and XM6
 XM3    XP    XCM   VSSA VSSA sg13_lv_nmos w=16u  l=0.5u  ng=2  ad=4.64p as=4.64p pd=32.6u  ps=32.6u
 XM4    XN    XCM   VSSA VSSA sg13_lv_nmos w=16u  l=0.5u  ng=2  ad=4.64p as=4.64p pd=32.6u  ps=32.6u
 
-* 40k each: the loads are diodes for CM, current sources for DM
+* 40k each: diode loads for CM only
 XRX1   XP    XCM   VSSA rppd w=0.5u l=77.5u b=0
 XRX2   XN    XCM   VSSA rppd w=0.5u l=77.5u b=0
 
@@ -39,15 +39,15 @@ XRX2   XN    XCM   VSSA rppd w=0.5u l=77.5u b=0
 * Second stage
 * ---------------------------------------------------------------------------
 
-* 340 uA at Vds 0.25 V, gm 4 mS for 2 pF; W trimmed to centre the CMFB
+* 340 uA, gm 4 mS for 2 pF; W centres the output CM
 XM5    OUTP  XP    VSSA VSSA sg13_lv_nmos w=52u  l=0.5u  ng=4  ad=15.1p as=15.1p pd=104.6u ps=104.6u
 XM6    OUTN  XN    VSSA VSSA sg13_lv_nmos w=52u  l=0.5u  ng=4  ad=15.1p as=15.1p pd=104.6u ps=104.6u
 
-* fixed load part, 100 uA
+* fixed loads, 100 uA
 XM7    OUTP  IBIAS VDDA VDDA sg13_lv_pmos w=50u  l=0.5u  ng=5  ad=14.5p as=14.5p pd=100.6u ps=100.6u
 XM8    OUTN  IBIAS VDDA VDDA sg13_lv_pmos w=50u  l=0.5u  ng=5  ad=14.5p as=14.5p pd=100.6u ps=100.6u
 
-* CMFB load part, 240 uA; L 0.25u keeps the VCTL pole near 300 MHz
+* CMFB loads, 240 uA; L 0.25u for a VCTL pole near 300 MHz
 XM9    OUTP  VCTL  VDDA VDDA sg13_lv_pmos w=40u  l=0.25u ng=4  ad=11.6p as=11.6p pd=80.6u  ps=80.6u
 XM10   OUTN  VCTL  VDDA VDDA sg13_lv_pmos w=40u  l=0.25u ng=4  ad=11.6p as=11.6p pd=80.6u  ps=80.6u
 
@@ -61,9 +61,8 @@ XRZ2   ZN    OUTN  VSSA rppd w=2u l=2.06u b=0
 * Feedback network
 * ---------------------------------------------------------------------------
 
-* Rf 2.08 kohm, Cf 1.1 pF: 70 MHz closed-loop pole. Rf is 3.5 % above 2 kohm
-* to put the full-scale tap gain at 1.0 at trim 8, slow and cold, where the
-* extracted tap's wiring had taken it to 0.966.
+* Rf 2.08 kohm, Cf 1.1 pF: 70 MHz closed-loop pole
+* Rf is 3.5 % above 2 kohm to centre the full-scale tap gain at trim 8 at ss_cold.
 XRF1   SUMP  OUTN  VSSA rppd w=2u l=15.85u b=0
 XRF2   SUMN  OUTP  VSSA rppd w=2u l=15.85u b=0
 XCF1   SUMP  OUTN  cap_cmim w=27u l=27u
@@ -86,7 +85,7 @@ XMC2   CDMP  VOCM  CTAIL CTAIL sg13_lv_pmos w=32u l=0.25u ng=4  ad=9.3p  as=9.3p
 XMC3   CSEN  CSEN  VSSA VSSA sg13_lv_nmos w=8u   l=0.5u  ng=1  ad=2.32p as=2.32p pd=16.6u  ps=16.6u
 XMC4   CDMP  CDMP  VSSA VSSA sg13_lv_nmos w=8u   l=0.5u  ng=1  ad=2.32p as=2.32p pd=16.6u  ps=16.6u
 
-* sense branch mirrored into the VCTL diode; the loads are 5 copies of XMC6
+* VCTL diode, the CMFB loads are 5 copies of XMC6
 XMC5   VCTL  CSEN  VSSA VSSA sg13_lv_nmos w=8u   l=0.5u  ng=1  ad=2.32p as=2.32p pd=16.6u  ps=16.6u
 XMC6   VCTL  VCTL  VDDA VDDA sg13_lv_pmos w=8u   l=0.25u ng=1  ad=2.32p as=2.32p pd=16.6u  ps=16.6u
 
@@ -107,13 +106,13 @@ XMS2   SCTL  VOCM  STAIL STAIL sg13_lv_pmos w=40u l=0.25u ng=4  ad=11.6p as=11.6
 XMS3   SDMP  SDMP  VSSA VSSA sg13_lv_nmos w=10u  l=0.5u  ng=1  ad=2.9p  as=2.9p  pd=20.6u  ps=20.6u
 XMS4   SCTL  SCTL  VSSA VSSA sg13_lv_nmos w=10u  l=0.5u  ng=1  ad=2.9p  as=2.9p  pd=20.6u  ps=20.6u
 
-* fixed sinks, 370 uA of the 620 uA the four DACs return per side; XMPN runs 20 % over at its low drain.
-* L 1u for matching (3.3 mV of the output offset sigma at L 1u, on the same draws); the gate is DC only.
+* fixed sinks, 370 uA of the 620 uA the DACs return per side
+* XMPN runs 20 % over at its low drain. L 1u for matching, since the gate is DC only.
 XMS5   SUMP  NREF  VSSA VSSA sg13_lv_nmos w=132u l=1u    ng=12 ad=38.3p as=38.3p pd=264.6u ps=264.6u
 XMS6   SUMN  NREF  VSSA VSSA sg13_lv_nmos w=132u l=1u    ng=12 ad=38.3p as=38.3p pd=264.6u ps=264.6u
 
-* controlled sinks, 250 uA each, up to 500 uA when SUM is high. Same W/L as at L 0.5u, four times the area:
-* on the same mismatch draws their pair gave 9.2 mV of the 12.3 mV output offset sigma at L 0.5u
+* controlled sinks, 250 uA, up to 500 uA when SUM is high
+* L 1u at the W/L of L 0.5u, because this pair sets most of the output offset.
 XMS7   SUMP  SCTL  VSSA VSSA sg13_lv_nmos w=100u l=1u    ng=10 ad=29p   as=29p   pd=200.6u ps=200.6u
 XMS8   SUMN  SCTL  VSSA VSSA sg13_lv_nmos w=100u l=1u    ng=10 ad=29p   as=29p   pd=200.6u ps=200.6u
 
