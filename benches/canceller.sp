@@ -9,13 +9,11 @@ FULTAP canceller off then on through the bench channel
 * ===========================================================================
 * Run settings
 * ===========================================================================
-* Codes are zero in stage a and the picked ones in stage b. The cancel bench
-* sets codes and channel after characterising the tap at the same corner; the
-* values here serve a hand run at typical.
+* The cancel bench sets the codes and channel per corner; these serve a hand run.
 
 .param tstop    = 374.375n
 
-* channel paths: transconductance per side and line delay
+* channel paths, gain per side and delay
 .param gpath1 = 2.0e-4
 .param tpath1 = 4n
 .param gpath2 = -1.1e-4
@@ -24,8 +22,7 @@ FULTAP canceller off then on through the bench channel
 * ===========================================================================
 * Bench channel
 * ===========================================================================
-* Leakage stand-in outside the macro: ideal delay lines from the transmit
-* generator into a current source on each summing node, beside the mixer.
+* ideal delay lines into each summing node
 
 ECHIN   chin  0  genp  genn  1
 TPATH1  chin  0  ch1   0  Z0=50 TD={tpath1}

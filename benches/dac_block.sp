@@ -9,8 +9,7 @@ FULTAP DAC transconductance against code and input capacitance
 * ===========================================================================
 * Supplies and bias
 * ===========================================================================
-* The bias block feeds the DAC as in the macro; its other mirror outputs end
-* in diodes of the DAC's own reference size.
+* unused bias outputs into DAC reference diodes
 
 VDDA   vdda  0  {vdd}
 VDDD   vddd  0  {vddd}
@@ -50,8 +49,7 @@ let gm = vector(63)
 * ---------------------------------------------------------------------------
 * Transconductance per code
 * ---------------------------------------------------------------------------
-* OUT gain is gm times the transimpedance, with gm the slope of the current
-* into SUMP less that into SUMN against the differential hold voltage.
+* gm is the slope of i(SUMP) - i(SUMN) against the differential hold voltage.
 
 let n = 0
 while n < 63
@@ -85,8 +83,7 @@ end
 * ---------------------------------------------------------------------------
 * Input capacitance at full scale
 * ---------------------------------------------------------------------------
-* Each hold node sees half the differential drive; its current gives the
-* capacitance that the delay cell's hold node carries.
+* Each hold node sees half the differential drive.
 
 alter vc0 dc = $&supply
 alter vc1 dc = $&supply

@@ -2,14 +2,13 @@ FULTAP delay cell of tap 0 with its drivers and the phase generator
 * ---------------------------------------------------------------------------
 * delay_block.sp    Delay cell alone for the real-number model
 * ---------------------------------------------------------------------------
-* The command bench adds the transmit replica VGENP/VGENN (a 5 MHz tone, then
-* steps between two levels once per ring turn) and the DSEL and TRIM sources
-* of tap 0, one level per stage, and sets cdac and tstop.
+* The command bench adds the transmit replica and the DSEL and TRIM sources,
+* and sets cdac and tstop.
 
 .include benches/onetap.sp
 
 .option rshunt=1e9 xtrtol=7
-* the integration settings of the tap benches (benches/macro_bench.sp)
+* integration settings of the tap benches
 .option klu method=trap reltol=1e-3 chgtol=1e-15
 
 * ===========================================================================
@@ -22,7 +21,7 @@ FULTAP delay cell of tap 0 with its drivers and the phase generator
 .param tmax   = 50p
 .param tstop  = 100n
 
-* DAC gate load per hold node, from the DAC alone
+* DAC gate load per hold node
 .param cdac   = 220f
 
 * ===========================================================================
@@ -61,7 +60,7 @@ XPHASE  ckl rstn dsel0_0 dsel0_1 dsel0_2 dsel1 dsel1 dsel1 dsel1 dsel1 dsel1 dse
 * ===========================================================================
 * Drivers, delay cell and its loads
 * ===========================================================================
-* The three other delay cells load TX and the shared windows as in the macro.
+* three loading delay cells
 
 XWIN    vddd 0 cki ckbi trk0 trk1 trk2 trk3 trk4 t0 t1 t2 t3 t4 b0 b1 b2 b3 b4 rst con  fultap_drv_windows
 XREL0   vddd 0 cki rel0 rel1 rel2 rel3 rel4 trim0_0 trim0_1 trim0_2 trim0_3

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* dut_onetap.sp    One tap of the macro as the device under test
+* dut_onetap.sp    One macro tap as the device under test
 * ---------------------------------------------------------------------------
 
 .include benches/onetap.sp

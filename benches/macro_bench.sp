@@ -1,22 +1,15 @@
 * ---------------------------------------------------------------------------
 * macro_bench.sp    Pin drive and loads of the macro
 * ---------------------------------------------------------------------------
-* Included by the decks, with the macro (dut_macro.sp) or one tap of it
-* (dut_onetap.sp). The tap settings (DSEL, CODE, TRIM) come from the command
-* benches' stage schedule, or from settings.sp in the plain decks.
 
 * With the phase generator in reset the hold nodes have no DC path, so a
 * 1 Gohm shunt lets the operating point converge. ngspice drops trtol to 1
 * once XSPICE devices are present; xtrtol restores the analog default.
 .option rshunt=1e9 xtrtol=7
 
-* KLU and reltol 1e-3 more than halve the run time of the whole macro. The
-* default chgtol of 10 fC lets the step control ignore the sampling charges
-* (50 fC full scale on 1 pF), which moved the full-scale gain by 0.4 %. At
-* 1 fC the full-scale gain lies within 0.07 % of the run with step and
-* tolerances halved and within 0.09 % of gear at every corner, for two
-* thirds of the time points of 0.1 fC; 3 fC moves it by 0.4 % again
-* (make convergence; doc/notes, sim_charge_tolerance).
+* KLU and reltol 1e-3 more than halve the run time of the whole macro. chgtol
+* must stay at 1 fC, because a looser one lets the step control ignore the 50 fC
+* sampling charges and moves the full-scale gain. make convergence checks it.
 .option klu method=trap reltol=1e-3 chgtol=1e-15
 
 * ===========================================================================
@@ -29,8 +22,7 @@
 .param vtxamp   = 0.05
 .param cload    = 2p
 
-* phase generator clock-to-output, the short end of the kit flip-flop's
-* bracket (0.13 to 0.42 ns), where the window race is closest
+* flip-flop clock-to-output at the short end of 0.13 to 0.42 ns, the closest race
 .param tcq      = 0.13n
 
 * largest time step
@@ -60,8 +52,7 @@ RSRCN  genn  txn  25
 * ===========================================================================
 * Receive mixer
 * ===========================================================================
-* Output impedance of the mixer that shares the summing nodes: 10 kohm and
-* 0.5 pF per side
+* mixer output, 10 kohm and 0.5 pF per side
 
 VMIX   vmix  0     {0.25*vdd/1.2}
 RMIXP  sump  vmix  10k

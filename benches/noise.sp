@@ -3,9 +3,8 @@ FULTAP noise at the summing node, bias, TIA and four DACs
 * noise.sp    Summing-node noise of the TIA and four DACs
 * ---------------------------------------------------------------------------
 
-* Run with ngspice from a run folder that holds corner.sp: the .lib lines,
-* .temp and vdd parameters of a sign-off run's header. The cells are found
-* beside this deck, so it needs no signoff search path.
+* Run from a folder whose corner.sp holds a sign-off run's .lib, .temp and vdd
+* lines. The cells are found beside this deck.
 .include corner.sp
 .include ../cells/fultap_bias.sp
 .include ../cells/fultap_tia.sp
@@ -33,7 +32,7 @@ COUTN outn 0 2p
 * ===========================================================================
 * Four DACs
 * ===========================================================================
-* Every DAC takes the same code, +31 and then 0.
+* every DAC at +31, then 0
 
 VC0  c0  0  {vddd}
 VC1  c1  0  {vddd}
@@ -50,12 +49,8 @@ XDAC3 vdda 0 vddd 0 holdp3 holdn3 sump sumn vcm ib3 c0 c1 c2 c3 c4 c5 fultap_dac
 * ===========================================================================
 * Hold nodes
 * ===========================================================================
-* A hold node is driven through capacitors only: in the release half the
-* released path and the reset array, K = 1 pF per side, to the bottom plates
-* at VCM. Each node therefore sees 1 pF to VCM here. The charge that the
-* switches sample onto it is kT/C noise, which .noise cannot see and which is
-* added by hand. The 1 Gohm shunts only give the gates a DC level and are
-* made noiseless.
+* Each hold node sees K = 1 pF to VCM, as in the release half. The sampled
+* kT/C noise is added by hand, so the 1 Gohm shunts are noiseless.
 
 CHP0 holdp0 vcm 1p
 CHN0 holdn0 vcm 1p
@@ -77,9 +72,8 @@ RHN3 holdn3 vcm 1g noisy=0
 * ===========================================================================
 * Receive mixer and noise input
 * ===========================================================================
-* The mixer's 10 kohm and 0.5 pF per side as in the cancel bench. Its
-* resistors stay noisy because they set the TIA's noise gain, and their own share
-* is taken out of the canceller's figure in the control section.
+* The mixer resistors stay noisy because they set the TIA's noise gain.
+* Their own share is taken out of the canceller's figure below.
 
 VMIX   vmix  0     {0.25*vdd/1.2}
 RMIXP  sump  vmix  10k
@@ -87,8 +81,7 @@ CMIXP  sump  vmix  0.5p
 RMIXN  sumn  vmix  10k
 CMIXN  sumn  vmix  0.5p
 
-* i(SUMP) - i(SUMN) = 2 gprobe v(probe), the differential current of the
-* transimpedance that the cancel bench measures
+* differential test current, 2 gprobe v(probe)
 VPROBE probe 0 DC 0 AC 1
 GINP   0     sump probe 0 {gprobe}
 GINN   sumn  0    probe 0 {gprobe}
@@ -97,7 +90,7 @@ GINN   sumn  0    probe 0 {gprobe}
 * Instruments
 * ===========================================================================
 
-* a copy of Rf, off the circuit, gives its resistance at this corner
+* copy of Rf for its resistance
 XRFREF rfref 0 0 rppd w=2u l=15.85u b=0
 IRFREF 0 rfref DC 1u
 
@@ -110,9 +103,8 @@ option sparse
 * ---------------------------------------------------------------------------
 * Operating point
 * ---------------------------------------------------------------------------
-* With Sparse, gmin and source stepping fail on this circuit and ngspice falls
-* back to its transient operating point, so the bias current and both CMs are
-* checked before any figure.
+* With Sparse, gmin and source stepping fail and ngspice falls back to its
+* transient operating point, so the bias and both CMs are checked first.
 
 op
 let ibias_op = @n.xbias.xmbt.nsg13_lv_nmos[ids]
@@ -143,12 +135,8 @@ echo "out_cm_v = $&out_cm"
 * ---------------------------------------------------------------------------
 * Noise at code +31 and code 0
 * ---------------------------------------------------------------------------
-* Each code runs to 20 MHz and to 10 MHz, 0.125 MHz apart, so points 6, 38,
-* 78 and 158 lie at 1, 5, 10 and 20 MHz. The noise2 totals are rms values,
-* and inoise_total refers to v(probe), so 2 gprobe scales it to the
-* differential current.
-* At code 0 every unit still sits on the summing nodes, its halves driven
-* with opposite signs.
+* Points 6, 38, 78 and 158 lie at 1, 5, 10 and 20 MHz. inoise_total refers
+* to v(probe), so 2 gprobe scales it to the differential current.
 
 foreach code 31 0
   if $code = 0

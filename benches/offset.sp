@@ -20,8 +20,7 @@ XTIA  vdda 0 sump sumn outp outn vocm ibt fultap_tia
 * ===========================================================================
 * DACs
 * ===========================================================================
-* Tap 0 at +31 as the trim bench runs it, the others at code 0; hold nodes
-* rest at VCM.
+* tap 0 at +31, the others at 0, hold nodes at VCM
 
 XDAC0 vdda 0 vddd 0 vcm vcm sump sumn vcm ib0 vddd vddd vddd vddd vddd 0 fultap_dac
 XDAC1 vdda 0 vddd 0 vcm vcm sump sumn vcm ib1 0 0 0 0 0 0 fultap_dac

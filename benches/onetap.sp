@@ -7,9 +7,8 @@
 * ===========================================================================
 * Idle DAC
 * ===========================================================================
-* A DAC at code 0: its 31 units merged, since every half group cancels and
-* only the tail current and the drains reach the summing nodes. Sizes are the
-* unit's, as drawn in fultap_dac.sp.
+* At code 0 every half group cancels, so the 31 units merge into one at m = 31
+* that returns the tail current and the drains.
 
 .subckt fultap_onetap_idle VDDA VSSA GATE DP DN TG
 XMTP  SP  TG    VDDA  VDDA  sg13_lv_pmos  w=4u  l=1u    ng=1  m=31  ad=1.16p  as=1.16p  pd=8.58u  ps=8.58u
@@ -22,11 +21,8 @@ XRS   SP  SN    VSSA  rppd  w=0.5u  l=132u  b=0  m=31
 * ===========================================================================
 * Three loading delay cells
 * ===========================================================================
-* Taps 1 to 3 track with tap 0 and never release here, so one cell with
-* every device three times as wide loads TX, VCM and the shared windows as
-* the three would. ngspice takes no m on a subcircuit instance, so the widths
-* and cap lengths carry the factor. Each path keeps trim 8 folded into its
-* sampling cap (Cs0 + 8 Cu); the open segments' junctions are left out.
+* One cell three times as wide stands for taps 1 to 3, which never release.
+* ngspice takes no m on a subcircuit, so the widths and cap lengths carry it.
 
 .subckt fultap_onetap_load_side VSSA TX HOLD VCM T B R
 XMT   TOP  T  TX    VSSA  sg13_lv_nmos  w=93.6u  l=0.13u  ng=24  ad=17.78p  as=21.29p  pd=102.7u  ps=127.9u
@@ -34,7 +30,7 @@ XMB   BOT  B  VCM   VSSA  sg13_lv_nmos  w=93.6u  l=0.13u  ng=24  ad=17.78p  as=2
 XMR   HOLD R  TOP   VSSA  sg13_lv_nmos  w=46.8u  l=0.13u  ng=12  ad=8.892p  as=12.40p  pd=51.36u  ps=76.56u
 XMRB  BOT  R  VCM   VSSA  sg13_lv_nmos  w=46.8u  l=0.13u  ng=12  ad=8.892p  as=12.40p  pd=51.36u  ps=76.56u
 
-* Cs0 + 8 Cu = 883 fF, three times: 22.31 um by 66.93 um and 3.28 um by 79.83 um
+* Cs0 + 8 Cu = 883 fF, three times, without the open segments' junctions
 XC0   TOP  BOT  cap_cmim  w=22.31u  l=66.93u
 XC3   TOP  BOT  cap_cmim  w=3.28u   l=79.83u
 .ends fultap_onetap_load_side
@@ -96,14 +92,10 @@ XTAP0  VDDA VSSA VDDD VSSD TXP TXN SUMP SUMN VCM IB0 CKI
 * ===========================================================================
 * Loading delay cells and idle DACs
 * ===========================================================================
-* Taps 1 to 3 keep their delay cells, which track and load TX as in the
-* macro; they hold trim 8 and never release, since their hold nodes reach no
-* DAC here. One scaled cell stands for the three. Their DACs sit at code 0
-* with their inputs at VCM, stood in for by merged units that return the same
-* tail current to the summing nodes and load them with the same drains.
 
 XLOAD   VSSA TXP TXN HOLDLP HOLDLN VCM T0 T1 T2 T3 T4 B0 B1 B2 B3 B4 VSSD RST CON  fultap_onetap_load
 
+* idle DACs with their references
 XREF1   IB1 IB1 VDDA VDDA  sg13_lv_pmos  w=8u  l=1u  ng=2  ad=2.32p  as=2.32p  pd=16.58u  ps=16.58u
 XIDLE1  VDDA VSSA VCM SUMN SUMP IB1  fultap_onetap_idle
 XREF2   IB2 IB2 VDDA VDDA  sg13_lv_pmos  w=8u  l=1u  ng=2  ad=2.32p  as=2.32p  pd=16.58u  ps=16.58u

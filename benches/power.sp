@@ -19,8 +19,7 @@ save i(vdda) i(vddd) v(vdda) v(vddd)
 optran 1 1 1 0 0 0
 run
 
-* average over two ring turns (10 clock periods) after the start-up transient;
-* at tt this read within 0.001 % of the average over 25 periods to 140 ns
+* average over two ring turns after start-up
 meas tran analog_ma  avg i(vdda) from=61.875n to=93.125n
 meas tran digital_ma avg i(vddd) from=61.875n to=93.125n
 let analog_mw  = -1000 * analog_ma  * v(vdda)[0]

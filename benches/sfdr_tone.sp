@@ -9,10 +9,8 @@
 * ===========================================================================
 * Run settings
 * ===========================================================================
-* Tap 0 at +31 and delay code 2; the other three delay cells load the
-* transmit pins and the idle DACs the summing nodes. One whole tone period
-* after 65 ns of settling puts every harmonic of 5 MHz on a bin; make
-* sfdr-long records five.
+* One tone period after 65 ns puts every harmonic of 5 MHz on a bin.
+* make sfdr-long records five.
 
 .param code0    = 31
 .param dsel0    = 2
@@ -26,14 +24,12 @@
 * ===========================================================================
 * Run
 * ===========================================================================
-* One analysis only: Icarus cannot be loaded a second time in one ngspice
-* process, so a second tran or an op before it leaves the phase generator
-* without ports.
+* One analysis only, because Icarus cannot be loaded twice in one ngspice process.
 
 .control
 set num_threads=1
 
-* a failed operating point stops the run instead of falling back to a transient one
+* stop on a failed operating point
 optran 1 1 1 0 0 0
 
 save v(outp) v(outn)

@@ -7,8 +7,7 @@ FULTAP TIA loop phase margins
 .include cells/fultap_tia.sp
 .include cells/fultap_dac.sp
 
-* The extracted DACs bring some 10000 capacitors, which KLU solves about 30
-* times faster than the default sparse solver.
+* KLU for the extracted DACs' some 10000 capacitors
 .option klu
 
 * ---------------------------------------------------------------------------
@@ -18,10 +17,8 @@ FULTAP TIA loop phase margins
 vdda   vdda  0     {vdd}
 vddd   vddd  0     {vddd}
 
-* The bias block sets IBT, VOCM, VCM and the DAC references. Its core also
-* has a zero-current state, which only its own start-up circuit rules out at
-* the operating point, so the TIA reference current is checked before any
-* figure.
+* The bias core also has a zero-current state, so the TIA reference current
+* is checked before any figure.
 xbias  vdda  0     ib0 ib1 ib2 ib3 ibt vcm vocm fultap_bias
 
 xtia   vdda  0     sump sumn outp outn vocm ibt fultap_tia
@@ -44,9 +41,8 @@ cloadn outn  0     2p
 * Injection and loop nulling
 * ---------------------------------------------------------------------------
 
-* Every loop closes inside the cell, so none is broken: each loop gain is
-* Blackman's T = Z(gain nulled) / Z(closed) - 1 at a current-driven port whose
-* short kills that loop. Nulling is AC-only and leaves the operating point alone.
+* Every loop closes inside the cell, so each loop gain is Blackman's T =
+* Z(gain nulled) / Z(closed) - 1 at a port whose short kills that loop.
 
 * test currents, switched on one set at a time
 isdp   0     sump  dc 0 ac 0
@@ -61,7 +57,7 @@ cnullo xtia.vctl vdda 1e-18
 * summing-node CM loop: AC ground on the controlled sink gates
 cnulls xtia.sctl 0    1e-18
 
-* differential loop: high-passed Vsg of each input device drives a cancelling VCCS
+* differential loop: a VCCS cancels the input pair's gm
 chpt   xtia.tail hpt  1
 rhpt   hpt   0     1e9
 chpp   sump  hpp   1

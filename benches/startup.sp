@@ -10,11 +10,9 @@ FULTAP whole-macro start-up from a supply ramp
 .include cells/fultap_delay.sp
 .include cells/fultap_dac.sp
 
-* With the clock held no window opens, so the hold nodes and the sampling
-* plates see only off switches. Every run therefore starts from 0 V, where the
-* operating point is trivial; at full supply it failed at ss_cold. A 1 Gohm
-* shunt helps the solver further; on a hold node of about 0.5 pF its time
-* constant is 0.5 ms, far beyond a 6 us run.
+* Every run starts from 0 V, because with the clock held the hold nodes and
+* sampling plates see only off switches. The 1 Gohm shunt's time constant on a
+* hold node is 0.5 ms, far beyond a 6 us run.
 .option rshunt=1e9
 .option klu
 
@@ -27,8 +25,7 @@ FULTAP whole-macro start-up from a supply ramp
 * Supplies
 * ===========================================================================
 
-* 0 to vdd on both supplies, in 1 us for the start-up and 50 ns for the
-* forced starts
+* supply ramps, 1 us or 50 ns for the forced starts
 vsupply   vsrc   0    pwl(0 0 {tramp} {vdd})
 vsupplyd  vsrcd  0    pwl(0 0 {tramp} {vddd})
 rsupply   vsrc   vdda 0.5
@@ -37,9 +34,7 @@ rsupplyd  vsrcd  vddd 0.5
 * ===========================================================================
 * Macro
 * ===========================================================================
-* The analog part and the clocking of fultap_top, without the phase generator.
-* With CK held low and RSTN low its flip-flops sit in reset and every track and
-* release bit is low, so those driver inputs are tied low here.
+* The phase generator is left out, and its outputs, low in reset, are tied low.
 
 xbias   vdda 0 ib0 ib1 ib2 ib3 ibt vcm vocm  fultap_bias
 xtia    vdda 0 sump sumn outp outn vocm ibt  fultap_tia
@@ -55,9 +50,8 @@ xdrv    vddd 0 cki ckbi 0 0 0 0 0
 +       trb0_0 trb0_1 trb0_2 trb0_3 trb1_0 trb1_1 trb1_2 trb1_3 trb2_0 trb2_1 trb2_2 trb2_3 trb3_0 trb3_1 trb3_2 trb3_3
 +       fultap_drv
 
-* Four taps at code 0 and trim 8, each a delay cell and a DAC as in
-* fultap_tap. They stand at this level so that probes into the DACs name the
-* same units in the schematic and in the extracted netlist.
+* The taps stand at this level so that probes into the DACs name the same
+* units in the schematic and in the extracted netlist.
 xdel0   vdda 0 txp txn hold0p hold0n vcm t0 t1 t2 t3 t4 b0 b1 b2 b3 b4
 +        r0_0 r0_1 r0_2 r0_3 r0_4 rst con tr0_0 tr0_1 tr0_2 tr0_3 trb0_0 trb0_1 trb0_2 trb0_3  fultap_delay
 xdac0   vdda 0 vddd 0 hold0p hold0n sump sumn vcm ib0 0 0 0 0 0 0  fultap_dac
@@ -109,10 +103,8 @@ cloadn   outn   0     2p
 * ===========================================================================
 * Ideal-tail stress
 * ===========================================================================
-* Bias and TIA alone on their own supply branches, with four DACs' tails as
-* ideal copies of IB0 scaled 5 % over (h) and under (l) the nominal
-* 62 x IB0 per side. Unlike a real tail, they keep pushing when SUM rises,
-* which is the worst case for a latched summing node.
+* Bias and TIA with ideal DAC tails 5 % over (h) and under (l) 62 x IB0.
+* An ideal tail keeps pushing when SUM rises, the worst case for latching.
 
 rsupplyh vsrc  vddh  0.5
 xbiash   vddh  0     ib0h ib1h ib2h ib3h ibth vcmh vocmh fultap_bias
@@ -177,7 +169,7 @@ sforcenl nforce sumnl  hold 0  forceswitch
 .control
 set num_threads=1
 
-* a failed operating point stops the run instead of falling back to a transient one
+* stop on a failed operating point
 optran 1 1 1 0 0 0
 
 * ===========================================================================
@@ -230,9 +222,7 @@ meas tran out_end find out_cm at = 6u
 meas tran sumh_end find sumh_cm at = 6u
 meas tran suml_end find suml_cm at = 6u
 
-* Hold nodes and DAC tails at the end of the ramp: a unit of group 1, whose
-* gates are on the hold nodes, and the LSB unit, whose gates are switched to
-* VCM. Both are labelled in the drawn DAC.
+* hold nodes and DAC tails at the end of the ramp
 let tail_vsd_end = 10
 let hold_end = 0
 foreach node hold0p hold0n hold1p hold1n hold2p hold2n hold3p hold3n

@@ -9,9 +9,7 @@ FULTAP one tap through its delay codes and weights
 * ===========================================================================
 * Settings
 * ===========================================================================
-* The tap bench writes the stage schedule: tap 0 through delay codes 0 to 4
-* at +31, then two smaller weights; the other three delay cells load TX and
-* the idle DACs load the summing nodes.
+* The tap bench writes the stage schedule.
 
 .param tstop = 820n
 
@@ -20,12 +18,12 @@ FULTAP one tap through its delay codes and weights
 * ===========================================================================
 * Run
 * ===========================================================================
-* One analysis only: Icarus cannot be loaded twice in one ngspice process.
+* One analysis only, because Icarus cannot be loaded twice in one ngspice process.
 
 .control
 set num_threads=1
 
-* a failed operating point stops the run instead of falling back to a transient one
+* stop on a failed operating point
 optran 1 1 1 0 0 0
 
 save v(outp) v(outn) v(genp) v(genn) v(xdut.xtap0.xtap.holdp) v(xdut.xtap0.xtap.holdn)

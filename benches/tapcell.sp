@@ -11,10 +11,8 @@ FULTAP drawn tap, full-scale transconductance at trims 8, 15 and 0
 * ===========================================================================
 * Settings
 * ===========================================================================
-* Stage a holds trim 8, stage b trim 15 and stage c trim 0. Each window is
-* four frames of five clock periods, so the path and hold images drop out of
-* the tone fit, and each trim change settles for 20 ns first. A release
-* kdelay = 2 periods after the track period is delay code 1.
+* Windows of whole frames keep the path and hold images out of the tone fit.
+* A release kdelay = 2 periods after the track period is delay code 1.
 
 .param period  = 3.125n
 .param tck     = 1n
@@ -63,8 +61,7 @@ CCM    vcm    0    15p
 * tail reference, one 10 uA sink of the bias block
 IREF   ibias  0  10u
 
-* summing nodes held at the mixer's common mode, the source currents being
-* the output
+* summing nodes at the mixer CM, their currents the output
 VSUMP  sump  0  {0.25*vdd/1.2}
 VSUMN  sumn  0  {0.25*vdd/1.2}
 
@@ -80,10 +77,7 @@ RSRCN  genn  txn  25
 * ===========================================================================
 * Switch windows
 * ===========================================================================
-* Path p tracks in the CK-low half of period p of every frame and is released
-* in the CK-high half kdelay periods later. Each window opens after the
-* driver's gate chain and closes a gate pair behind the clock edge, and the
-* top plate follows the bottom plate by 80 ps. 50 ohm stands in for the driver.
+* ideal windows timed as the drivers', 50 ohm each
 
 VB0  wb0  0  PULSE(0 {vddd} {tck + 0*period + period/2 + opening} {edge} {edge} {width} {frame})
 VB1  wb1  0  PULSE(0 {vddd} {tck + 1*period + period/2 + opening} {edge} {edge} {width} {frame})
@@ -103,7 +97,7 @@ VR2  wr2  0  PULSE(0 {vddd} {tck + (2 + kdelay)*period + opening} {edge} {edge} 
 VR3  wr3  0  PULSE(0 {vddd} {tck + (3 + kdelay)*period + opening} {edge} {edge} {width} {frame})
 VR4  wr4  0  PULSE(0 {vddd} {tck + (4 + kdelay)*period + opening} {edge} {edge} {width} {frame})
 
-* reset array, emptied while CK is low and joined to the hold node while CK is high
+* reset array windows
 VRST wrst 0  PULSE(0 {vddd} {tck + period/2 + opening} {edge} {edge} {width} {period})
 VCON wcon 0  PULSE(0 {vddd} {tck + opening} {edge} {edge} {width} {period})
 
@@ -161,8 +155,7 @@ CHOLDN  holdn  0  20f
 * ===========================================================================
 * Run
 * ===========================================================================
-* Each stage's transmit voltage and output current are fitted with a 5 MHz
-* sine and an offset by least squares over its window, on a uniform grid.
+* least-squares fit of a 5 MHz sine and offset per window
 
 .control
 set num_threads=1

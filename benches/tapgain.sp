@@ -1,6 +1,6 @@
 FULTAP full-scale gain of tap 0 from one tone
 * ---------------------------------------------------------------------------
-* tapgain.sp    Full-scale gain of tap 0 from one 5 MHz tone
+* tapgain.sp    Full-scale gain of tap 0 from one tone
 * ---------------------------------------------------------------------------
 
 .include benches/macro_bench.sp
@@ -9,7 +9,7 @@ FULTAP full-scale gain of tap 0 from one tone
 * ===========================================================================
 * Settings
 * ===========================================================================
-* The trim benches write the stage schedule of tap 0 at +31 and its trims.
+* The trim benches write the stage schedule.
 
 .param tstop = 127.5n
 

@@ -22,8 +22,7 @@ XTIA  vdda 0 sump sumn outp outn vocm ibt fultap_tia
 * ===========================================================================
 * Four DACs at code zero
 * ===========================================================================
-* Hold nodes rest at VCM; the DACs load the summing nodes with their drains
-* and return their tail currents as in the macro.
+* hold nodes at VCM
 
 XDAC0 vdda 0 vddd 0 vcm vcm sump sumn vcm ib0 0 0 0 0 0 0 fultap_dac
 XDAC1 vdda 0 vddd 0 vcm vcm sump sumn vcm ib1 0 0 0 0 0 0 fultap_dac
@@ -36,7 +35,7 @@ COUTN outn 0 2p
 * ===========================================================================
 * Channel injection
 * ===========================================================================
-* The same mixer-like source as the cancel bench: 10 kohm and 0.5 pF per side.
+* mixer source, 10 kohm and 0.5 pF per side
 
 VPROBE probe 0 DC 0 AC 1
 GINP   0     sump probe 0 {gprobe}

@@ -81,5 +81,10 @@ tolerance, twice reltol, or xtrtol 20 each move the gain by 0.2 to 0.4 %, so no 
 `make convergence` keeps the chosen, halved, gear, finer (1e-16), looser (3e-15) and reference runs side by side
 and prints whether the chosen gain moves by less than 0.1 % under the two checks.
 
+In short, the default chgtol of 10 fC lets the step control ignore
+the sampling charges (50 fC full scale on 1 pF), which moved the full-scale gain by 0.4 %. At 1 fC the full-scale
+gain lies within 0.07 % of the run with step and tolerances halved and within 0.09 % of gear at every corner, for
+two thirds of the time points of 0.1 fC. 3 fC moves it by 0.4 % again.
+
 xtrtol counts only on the deck's first `.option` line that sets it: the same value on an option line appended by a
 bench changed no time point, while 20 on the first line cut a 40 ns run from 2491 to 1596 points.
