@@ -17,6 +17,8 @@ import tomllib
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from fultap import parsing
+
 CONFIG      = "corners/crossed.toml"
 REFERENCE   = "signoff/fultap.toml"
 CAUSES      = "corners/causes.toml"
@@ -76,8 +78,7 @@ EXTRA_FIGURES = {
     "delay":     [("window_frames", "Frames"), ("error_max_ns", "Delay error (ns)")],
 }
 
-NUMBER    = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE    = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
+NUMBER    = parsing.NUMBER
 VERDICT   = re.compile(rf"^row (\w+), (met|missed) on the ([\w -]+?): ({NUMBER}) (\S+) \(at (least|most) ({NUMBER})\) at (\S+)$")
 UNMEASURED = re.compile(r"^row (\w+), not measured: (.+)$")
 
@@ -240,13 +241,8 @@ def load_causes(path):
 # ---------------------------------------------------------------------------
 
 def parse_figures(text):
-    """Every 'name = number' line; later lines win, as in the sign-off."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match[1].lower()] = float(match[2])
-    return figures
+    """Every 'name = number' line, names in lower case; later lines win, as in the sign-off."""
+    return parsing.figures(text.lower())
 
 
 def parse_verdicts(stdout):

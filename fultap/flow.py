@@ -10,6 +10,7 @@ import sys
 import time
 from pathlib import Path
 
+from fultap import parsing
 from fultap.windows import BRACKET
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,11 +48,10 @@ def liberty(name):
 
 def spice_time_ns(text):
     """A SPICE time such as 0.42n or 420p, in ns."""
-    match = re.fullmatch(r"\s*(" + NUMBER + r")\s*([a-zA-Z]*)\s*", text)
-    scale = {"": 1e9, "s": 1e9, "m": 1e6, "u": 1e3, "n": 1.0, "ns": 1.0, "p": 1e-3, "ps": 1e-3, "f": 1e-6}
-    if not match or match[2].lower() not in scale:
-        raise FlowError(f"'{text}' is not a time")
-    return float(match[1]) * scale[match[2].lower()]
+    try:
+        return 1e9 * parsing.spice_number(text, unit="s")
+    except parsing.ParseError as error:
+        raise FlowError(f"'{text}' is not a time") from error
 
 
 def bracket_ns():

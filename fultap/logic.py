@@ -4,11 +4,10 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from fultap import ngspice
+from fultap import model_run, ngspice, parsing
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "fultap_phase.sv"
@@ -26,12 +25,12 @@ class LogicError(RuntimeError):
 
 def count(text, name):
     """The count N of the one line 'name = N' in a testbench's output."""
-    lines = re.findall(rf"(?m)^[ \t]*{re.escape(name)}[ \t]*=(.*)$", text)
-    if len(lines) != 1:
-        raise LogicError(f"{len(lines)} lines '{name} = N' where one was expected")
-    value = lines[0].strip()
-    if not re.fullmatch(r"\d+", value):
-        raise LogicError(f"'{name} = {value}' is not a count")
+    try:
+        value = parsing.figure(text, name, repeat="single")
+    except parsing.ParseError as error:
+        raise LogicError(str(error)) from error
+    if value < 0 or not value.is_integer():
+        raise LogicError(f"'{name} = {value:g}' is not a count")
     return int(value)
 
 
@@ -39,23 +38,17 @@ def run(top, source, folder, minutes=5):
     """Compile one testbench with the RTL into folder, run it, and return its output."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / f"{top}.vvp"
     log = folder / f"{top}.log"
-    commands = (["iverilog", "-g2012", "-s", top, "-o", str(binary), str(source), str(RTL)],
-                ["vvp", "-n", str(binary)])
+    try:
+        binary = model_run.compile_vvp([source, RTL], folder / f"{top}.vvp", top=top, log=log, minutes=minutes)
+        done = model_run.run_vvp(binary, folder, minutes=minutes)
+    except model_run.ModelError as error:
+        raise LogicError(f"{top}: {error}") from error
 
-    text = ""
-    for command in commands:
-        try:
-            done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
-        except FileNotFoundError as error:
-            raise LogicError(f"{top}: {command[0]} is not installed") from error
-        except subprocess.TimeoutExpired as error:
-            raise LogicError(f"{top}: {command[0]} ran past {minutes} minutes") from error
-        text += done.stdout + done.stderr
-        log.write_text(text)
-        if done.returncode:
-            raise LogicError(f"{top}: {command[0]} exited with {done.returncode}; see {log}")
+    text = log.read_text() + done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode:
+        raise LogicError(f"{top}: vvp exited with {done.returncode}; see {log}")
 
     # Icarus reports some run-time errors and carries on with exit code 0.
     if re.search(r"(?im)^\s*(error|fatal|internal error)\b", text):

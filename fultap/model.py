@@ -4,15 +4,13 @@
 
 import cmath
 import math
-import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from fultap import model_run
+from fultap import model_run, parsing
 
 ModelError = model_run.ModelError
 
@@ -106,12 +104,11 @@ def write_responses(path, responses, channel, gm, fit_mhz, grid_mhz=GRID_MHZ):
 
 
 def parse(text, returncode=0):
-    delays, weights, figures = {}, {}, {}
+    delays, weights = {}, {}
     for line in text.splitlines():
         if match := re.fullmatch(r"tap (\d) dsel (-?\d+) code (-?\d+)", line.strip()):
             delays[int(match[1])], weights[int(match[1])] = int(match[2]), int(match[3])
-        elif match := re.fullmatch(r"(\w+) = (-?[\d.]+(?:e[-+]?\d+)?)", line.strip()):
-            figures[match[1]] = float(match[2])
+    figures = parsing.figures(text)
     if returncode or sorted(delays) != [0, 1, 2, 3] or "cancel_fit_db" not in figures:
         raise ModelError(f"picker gave no complete answer:\n{text}")
     return Pick([delays[t] for t in range(4)], [weights[t] for t in range(4)], figures)
@@ -124,8 +121,7 @@ def pick(folder, responses, channel, gm, fit_mhz=10.0):
     program = model_run.build_picker(folder)
     path = folder / f"responses_{fit_mhz:g}.txt"
     write_responses(path, responses, channel, gm, fit_mhz)
-    run = subprocess.run(["vvp", "-n", str(program), f"+responses={path}"], capture_output=True, text=True,
-                         env={**os.environ, "IVERILOG_DUMPER": "none"})
+    run = model_run.run_vvp(program, plusargs=[f"+responses={path}"], dump=False)
     return parse(run.stdout, run.returncode)
 
 

@@ -1,5 +1,5 @@
 # ===========================================================================
-# model_run.py    Builds and runs the real-number model under Icarus
+# model_run.py    Icarus build and run, and the real-number model
 # ===========================================================================
 
 import os
@@ -28,15 +28,43 @@ class ModelError(RuntimeError):
     """The model did not build, run or answer."""
 
 
-def compile_vvp(sources, target, parameters=()):
-    """Icarus build of sources into target; parameters are NAME=VALUE overrides (-P)."""
+def compile_vvp(sources, target, parameters=(), top=None, log=None, minutes=10):
+    """Icarus build of sources into target; parameters are NAME=VALUE overrides (-P).
+
+    top names the root module when the sources hold more than one, and log,
+    when given, receives the compiler's output.
+    """
     target = Path(target)
     target.parent.mkdir(parents=True, exist_ok=True)
-    run = subprocess.run(["iverilog", "-g2012", *(f"-P{parameter}" for parameter in parameters), "-o", str(target),
-                          *map(str, sources)], capture_output=True, text=True)
+    command = ["iverilog", "-g2012", *(["-s", top] if top else []), *(f"-P{parameter}" for parameter in parameters),
+               "-o", str(target), *map(str, sources)]
+    try:
+        run = subprocess.run(command, capture_output=True, text=True, timeout=minutes * 60)
+    except FileNotFoundError as error:
+        raise ModelError("iverilog is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise ModelError(f"iverilog ran past {minutes} minutes") from error
+    if log:
+        Path(log).write_text(run.stdout + run.stderr)
     if run.returncode:
         raise ModelError(f"iverilog: {run.stderr.strip()}")
     return target
+
+
+def run_vvp(program, folder=None, plusargs=(), minutes=30, dump=True):
+    """One vvp run of program in folder, returned as the finished process.
+
+    Icarus reports some run-time errors and still exits with 0, so every
+    caller checks the output itself. dump False turns off waveform dumping.
+    """
+    environment = None if dump else {**os.environ, "IVERILOG_DUMPER": "none"}
+    try:
+        return subprocess.run(["vvp", "-n", str(Path(program).resolve()), *plusargs], cwd=folder,
+                              capture_output=True, text=True, timeout=minutes * 60, env=environment)
+    except FileNotFoundError as error:
+        raise ModelError("vvp is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise ModelError(f"vvp ran past {minutes} minutes") from error
 
 
 def build(folder):
@@ -67,9 +95,8 @@ def run(folder, name, parameters, stages, stop_ns, tones=((TONE_AMPLITUDE, 5.0),
     setup += [stage_line(*stage) for stage in stages]
     (folder / f"{name}_setup.txt").write_text("\n".join(setup) + "\n")
     target = folder / f"{name}.txt"
-    result = subprocess.run(["vvp", "-n", str(program), f"+params={parameters}", f"+setup={folder / f'{name}_setup.txt'}",
-                             f"+out={target}"], capture_output=True, text=True, timeout=1800,
-                            env={**os.environ, "IVERILOG_DUMPER": "none"})
+    result = run_vvp(program, plusargs=[f"+params={parameters}", f"+setup={folder / f'{name}_setup.txt'}",
+                                        f"+out={target}"], minutes=30, dump=False)
     if result.returncode or "model bench:" not in result.stdout or "error" in (result.stdout + result.stderr).lower():
         raise ModelError(f"{name}: {(result.stdout + result.stderr).strip()[-600:]}")
     try:

@@ -10,7 +10,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from fultap import ngspice
+from fultap import ngspice, parsing
 
 DECK = "benches/offset.sp"
 
@@ -74,13 +74,10 @@ def _statements(text):
 
 
 def _value(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([a-z]*)", text.lower())
-    if not match:
-        raise OffsetError(f"cannot read the value {text!r}")
-    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    if match[2] not in scale:
-        raise OffsetError(f"cannot read the unit of {text!r}")
-    return float(match[1]) * scale[match[2]]
+    try:
+        return parsing.spice_number(text, unit="")
+    except parsing.ParseError as error:
+        raise OffsetError(f"cannot read the value {text!r}") from error
 
 
 def devices(netlist_text, deck_text):
@@ -141,10 +138,10 @@ def alters(found, kept):
 # ---------------------------------------------------------------------------
 
 def parse(log_text):
-    match = re.search(r"(?m)^offset_mv = (\S+)", log_text)
-    if not match:
-        raise ngspice.SimulationError("the operating point gave no offset")
-    return float(match[1])
+    try:
+        return parsing.figure(log_text, "offset_mv", repeat="first")
+    except parsing.ParseError as error:
+        raise ngspice.SimulationError(f"the operating point gave no offset: {error}") from error
 
 
 def main():

@@ -12,19 +12,18 @@ import subprocess
 import sys
 from pathlib import Path
 
-from fultap import flow
+from fultap import flow, model_run, parsing
 
 ROOT = Path(__file__).resolve().parent.parent
 ACTIVITY_BENCH = ROOT / "flow" / "fultap_phase_activity.sv"
 RTL = ROOT / "rtl" / "fultap_phase.sv"
 POWER_TCL = ROOT / "flow" / "power.tcl"
 VCD = "fultap_phase_activity.vcd"
-SCOPE = ("fultap_phase_activity", "dut")
+TOP = "fultap_phase_activity"
+SCOPE = (TOP, "dut")
 TYPICAL = "sg13g2_stdcell_typ_1p20V_25C.lib"
 TAPS = 4
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-            "p": 1e-12, "f": 1e-15}
 VCD_UNITS = {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6}
 
 
@@ -37,13 +36,10 @@ def read_figures(path, names):
         text = Path(path).read_text()
     except OSError as error:
         raise PowerError(f"{path}: {error}") from error
-    figures = {}
-    for name in names:
-        match = re.search(rf"(?m)^{name} = ([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", text)
-        if not match:
-            raise PowerError(f"{path}: no line '{name} = number'")
-        figures[name] = float(match[1])
-    return figures
+    try:
+        return {name: parsing.figure(text, name, repeat="first") for name in names}
+    except parsing.ParseError as error:
+        raise PowerError(f"{path}: {error}") from error
 
 
 def total_from_report(text):
@@ -62,10 +58,10 @@ def total_from_report(text):
 # ---------------------------------------------------------------------------
 
 def spice_number(text):
-    match = re.fullmatch(r"\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)(meg|[tgkmunpf]?)[a-z]*\s*", text.lower())
-    if not match:
-        raise PowerError(f"'{text}' is not a number")
-    return float(match[1]) * SUFFIXES[match[2]]
+    try:
+        return parsing.spice_number(text)
+    except parsing.ParseError as error:
+        raise PowerError(str(error)) from error
 
 
 def deck_parameters(text):
@@ -112,20 +108,19 @@ def dsel_word(codes):
 
 def simulate(folder, stimulus, minutes=5):
     """Run the RTL with the deck's stimulus and return the VCD of the power window."""
-    folder = Path(folder)
-    binary = folder / "fultap_phase_activity.vvp"
+    folder = Path(folder).resolve()
     (folder / VCD).unlink(missing_ok=True)
     parameters = {"DSEL": dsel_word(stimulus["dsel"]), "PERIOD_PS": round(1e3 * stimulus["period_ns"]),
                   "START_PS": round(1e3 * stimulus["start_ns"]), "STOP_PS": round(1e3 * stimulus["stop_ns"])}
-    compile_line = ["iverilog", "-g2012", "-s", "fultap_phase_activity", "-o", str(binary)]
-    compile_line += [f"-Pfultap_phase_activity.{name}={value}" for name, value in parameters.items()]
-    for command in (compile_line + [str(ACTIVITY_BENCH), str(RTL)], ["vvp", "-n", str(binary)]):
-        try:
-            done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
-        except (FileNotFoundError, subprocess.TimeoutExpired) as error:
-            raise PowerError(f"{command[0]}: {error}") from error
-        if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b", done.stdout + done.stderr):
-            raise PowerError(f"{command[0]} failed: {(done.stderr or done.stdout)[-400:]}")
+    try:
+        binary = model_run.compile_vvp([ACTIVITY_BENCH, RTL], folder / "fultap_phase_activity.vvp",
+                                       [f"{TOP}.{name}={value}" for name, value in parameters.items()],
+                                       top=TOP, minutes=minutes)
+        done = model_run.run_vvp(binary, folder, minutes=minutes)
+    except model_run.ModelError as error:
+        raise PowerError(str(error)) from error
+    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b", done.stdout + done.stderr):
+        raise PowerError(f"vvp failed: {(done.stderr or done.stdout)[-400:]}")
     return (folder / VCD).read_text()
 
 

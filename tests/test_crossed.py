@@ -35,6 +35,11 @@ def test_figures_known_answer():
     assert crossed.parse_figures(text) == {"pm_dm_deg": 74.1868, "ib_forced": 1.0198e-05, "x": -2.5e-3}
 
 
+def test_figures_take_the_last_of_a_repeat_in_any_case():
+    assert crossed.parse_figures("GAIN = 1\ngain = -2\n") == {"gain": -2.0}
+    assert crossed.parse_figures("gain = -2\nGAIN = 1\n") == {"gain": 1.0}
+
+
 def test_verdicts_known_answer():
     verdicts = crossed.parse_verdicts(STABILITY_OUT)
     assert verdicts["tia_pm_dm"]["status"] == "met"

@@ -82,3 +82,10 @@ def test_log_without_offset_fails():
     with pytest.raises(offset.ngspice.SimulationError):
         offset.parse("no such line\n")
     assert offset.parse("x\noffset_mv = -1.25\n") == pytest.approx(-1.25)
+
+
+def test_log_offset_takes_the_first_of_a_repeat():
+    assert offset.parse("offset_mv = -1.25\noffset_mv = 2.5\n") == pytest.approx(-1.25)
+    assert offset.parse("offset_mv = 2.5\noffset_mv = -1.25\n") == pytest.approx(2.5)
+    with pytest.raises(offset.ngspice.SimulationError):
+        offset.parse("offset_mv = n/a\n")

@@ -27,6 +27,14 @@ def test_deck_figures(tmp_path):
     assert power.read_figures(path, ("analog_mw", "digital_mw")) == {"analog_mw": 2.5, "digital_mw": 1.25}
 
 
+def test_deck_figures_take_the_first_of_a_repeat(tmp_path):
+    path = tmp_path / "power.txt"
+    path.write_text("analog_mw = 2.5\nanalog_mw = 5\ndigital_mw = 1.25\n")
+    assert power.read_figures(path, ("analog_mw",)) == {"analog_mw": 2.5}
+    path.write_text("analog_mw = 5\nanalog_mw = 2.5\n")
+    assert power.read_figures(path, ("analog_mw",)) == {"analog_mw": 5.0}
+
+
 def test_missing_or_garbled_figures_fail(tmp_path):
     path = tmp_path / "power.txt"
     path.write_text("analog_mw = 2.5\ndigital_mw = nan\n")
