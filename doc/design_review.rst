@@ -388,7 +388,7 @@ of its clean-clone run's folders, and hand runs on the netlists it extracted, fo
      - chgtol 1e-15 in the decks that hold the sampled path: a third fewer time points, within 0.07 % of the
        halved setting and 0.09 % of gear at every corner (doc/notes, sim_charge_tolerance); the block run's tone
        from a sine of simulated time instead of a 0.1 ns PWL (doc/notes, delay_block_tone_source).
-     - CI_STATUS
+     - partly done: the clean-clone run of 7c5e5ff took 132 minutes on eight cores that development runs shared for its first 25, 763 CPU-minutes by `time`, with SIGNOFF OPEN (model_phase pending) and the drawn tap's SIGNOFF PASS; the sfdr_tx_cm_high run now ends with the tap bench at ss_cold and the DAC fault reruns one model run (model_cancel_typ), which a schedule of the measured runs puts at about 109 minutes against 120 before them; the 60-minute and 360 core-minute bars stay unmet (sim_cpu)
      - the README's table of each bench's core-minutes from the clean-clone run's folders; make convergence
    * - S-2
      - The delay cell's block run reads its hold gains 0.12 % higher with gear than with trap at the chosen

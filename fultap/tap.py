@@ -160,6 +160,24 @@ def transistor_figures(folder, plan=PLAN):
     return lines, gains
 
 
+# The spectrum at the top of the TX common-mode range is judged at ss_cold
+# only. The tap bench runs it there, so it is not left behind the trim
+# samples at the end of a sign-off run.
+HIGH_CM_CORNERS = ("ss_cold",)
+
+
+def high_common_mode(folder, corner):
+    """sfdr_cm200_db and its spectrum lines at the corners that judge it, else nothing."""
+    if corner not in HIGH_CM_CORNERS:
+        return []
+    run = Path(folder) / "cm200"
+    ngspice.run("benches/sfdr_cm200.sp", run, "sfdr_cm200")
+    lines = sfdr.report(run)
+    if not any(line.startswith("sfdr_cm200_db = ") for line in lines):
+        raise tone.MeasureError(f"{run}: the deck wrote no TX CM 0.20 V wave")
+    return lines
+
+
 def model_gains(folder, parameters, plan=PLAN, values=VALUES):
     time, transmit, out, _ = model_run.run(folder, "model_tap", parameters, model_stages(plan, values),
                                            plan.stop * 1e9 + 2)
@@ -167,7 +185,8 @@ def model_gains(folder, parameters, plan=PLAN, values=VALUES):
 
 
 def main():
-    folder = Path(ngspice.environment()["SIGNOFF_DIR"])
+    env = ngspice.environment()
+    folder = Path(env["SIGNOFF_DIR"])
     found = blocks.characterise(folder, stages=blocks.TRIM8_STAGES)
     print("\n".join(blocks.report(found)))
     parameters = folder / "model_parameters.txt"
@@ -186,6 +205,7 @@ def main():
         lines.append(f"model_phase_{name}_deg = {phase:.3f}")
     lines.append(f"model_error_db = {max(abs(value) for value in magnitudes):.4f}")
     lines.append(f"model_phase_error_deg = {max(abs(value) for value in phases):.3f}")
+    lines += high_common_mode(folder, env["SIGNOFF_CORNER"])
     print("\n".join(lines))
 
 

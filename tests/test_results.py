@@ -37,7 +37,7 @@ def run_folder(tmp_path, values, report=None):
     (folder / "spec").mkdir(parents=True)
     (folder / "spec" / "values.csv").write_text(values)
     (folder / "report.json").write_text(json.dumps(report if report is not None else {
-        "verdict": "OPEN", "checks": {"spec": {"items": [
+        "verdict": "OPEN", "checks": {"spec": {"notes": ["stretch row model_cancel_20mhz, met on the schematic: 31.5 dB"], "items": [
             {"name": "delay_error", "status": "pass", "text": "0.18 ns"},
             {"name": "trim_yield", "status": "fail", "text": "0.9"}]}}}))
     run = folder / "spec" / "tap" / "tt"
@@ -55,7 +55,8 @@ VALUES = ("row,where,value,unit,netlist\n"
           "delay_error,tt,0.125,ns,extracted\n"
           "delay_error,ff_hot,0.185,ns,extracted\n"
           "trim_yield,ss_cold_sample_2,0,,extracted\n"
-          "trim_yield,ss_cold_sample_1,1,,extracted\n")
+          "trim_yield,ss_cold_sample_1,1,,extracted\n"
+          "model_cancel_20mhz,ff_hot,31.5,dB,extracted\n")
 
 
 def test_values_go_to_their_corners_and_samples(tmp_path):
@@ -66,8 +67,9 @@ def test_values_go_to_their_corners_and_samples(tmp_path):
     assert results.corner_cells(delay) == ["0.125", "0.105", "0.185"]
     assert results.corner_cells(trim) == ["–", "2 samples, 0 to 1", "–"]
     assert delay.limit == "≤ 0.3 ns" and trim.limit == "≥ 0.95"
-    assert (delay.status, trim.status, stretch.status) == ("pass", "fail", "not run")
-    assert benches[0].name == "tap" and benches[0].minutes == pytest.approx(1.5)
+    assert (delay.status, trim.status, stretch.status) == ("pass", "fail", "met")
+    assert results.corner_cells(stretch) == ["–", "–", "31.5"]
+    assert benches[0][0] == "x" and benches[0][1].name == "tap" and benches[0][1].minutes == pytest.approx(1.5)
 
 
 def test_both_styles_carry_every_row(tmp_path):
@@ -75,8 +77,8 @@ def test_both_styles_carry_every_row(tmp_path):
     found = {"x": results.collect(folder, "x", config)}
     markdown = results.table("clean-clone run of abc1234", found)
     assert "clean-clone run of abc1234" in markdown and "- x: SIGNOFF OPEN" in markdown
-    assert "| x | delay_error | ≤ 0.3 ns | 0.125 | 0.105 | 0.185 | extracted | pass |" in markdown
-    assert "| x | model_cancel_20mhz | ≥ 30 dB | – | – | – | – | not run, stretch |" in markdown
+    assert "| x | delay_error | ≤ 0.3 ns | 0.125 | 0.105 | 0.185 | pass |" in markdown
+    assert "| x | model_cancel_20mhz | ≥ 30 dB | – | – | 31.5 | met, stretch |" in markdown
     assert "| all |  |  | 1.5 |  |" in markdown
     rst = results.table("clean-clone run of abc1234", found, "rst")
     assert ".. list-table::" in rst and "   * - x\n     - delay_error\n     - ≤ 0.3 ns\n     - 0.125" in rst
@@ -109,3 +111,21 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
     bad.write_text("[[spec]]\nname = 'r'\nfigure = 'b.f'\n")
     with pytest.raises(results.ResultsError):
         results.collect(folder, "x", bad)
+
+
+def test_a_statistic_over_samples_names_itself():
+    row = results.Row("x", "trim_yield", "trim.within_2pct", "≥ 0.95", "", False,
+                      {"ss_cold, mean of 20 samples": 0.9})
+    assert results.corner_cells(row) == ["–", "0.9 (mean of 20 samples)", "–"]
+
+
+def test_the_planted_faults_reruns_count_in_the_minutes(tmp_path):
+    folder, config = run_folder(tmp_path, VALUES)
+    run = folder / "x" / "faults" / "slip" / "run" / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    for name, stamp in (("a", 0.0), ("b", 600.0)):
+        (run / name).write_text(name)
+        os.utime(run / name, (stamp, stamp))
+    markdown = results.table("run", {"x": results.collect(folder, "x", config)})
+    assert "| x, fault slip | model | 1 | 10.0 | 10.0 (tt) |" in markdown
+    assert "| all |  |  | 11.5 |  |" in markdown

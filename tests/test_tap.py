@@ -199,3 +199,14 @@ def test_shared_stages_take_stage_0_offset_and_weights_their_own():
     wrong = [(0.0, 0.0)] * 7
     moved = tap.stage_gains(time, transmit, out, tap.measure_windows(), wrong)
     assert abs(tone.delay_of(1.0, moved[3], TONE) - tone.delay_of(1.0, gains[3], TONE)) > 1e-10
+
+
+def test_the_high_common_mode_spectrum_runs_only_where_it_is_judged(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(tap.ngspice, "run", lambda deck, folder, name, *args, **kwargs: runs.append((deck, name)))
+    assert tap.high_common_mode(tmp_path, "tt") == [] and tap.high_common_mode(tmp_path, "ff_hot") == []
+    assert runs == []
+    # at ss_cold the deck runs, and a run that wrote no wave fails
+    with pytest.raises(tone.MeasureError):
+        tap.high_common_mode(tmp_path, "ss_cold")
+    assert runs == [("benches/sfdr_cm200.sp", "sfdr_cm200")]

@@ -96,3 +96,38 @@ the two alone pass 360 core-minutes, and the one-tap deck ran at 4.2 to 4.4 CPU-
 shared machine against 3.0 in the run of ba048f8. The bar stays unmet. The levers left are the block runs (the
 delay cell's transient is as dear per ns as the one-tap deck) and the integration settings, which the next
 revision measures with `make convergence`.
+
+## Attempt 4: chgtol 1 fC, the block run's tone, and the end of the run
+
+The landing of c33bccf passed CI's 120 minutes. This revision took two cuts (doc/notes, sim_charge_tolerance and
+delay_block_tone_source): chgtol 1e-15 instead of 1e-16 in every deck that holds the sampled path, and the
+delay cell's block run with its tone as a sine. The clean-clone run of 7c5e5ff, started on the development machine
+with two development runs and test runs beside it for its first 25 minutes, gave these ngspice CPU times against
+the run of c33bccf:
+
+| Run, a corner | c33bccf, CPU s | 7c5e5ff, CPU s |
+|---|---|---|
+| delay cell's block run (272 ns) | 914 to 1081 | 626 to 661 |
+| tap bench's one-tap run (820 ns) | 3169 to 3580 | 2708 to 2830 |
+| cancel bench's whole-macro run (374 ns) | 4497 to 4972 | 3617 to 3833 |
+
+Its rows took 772 core-minutes by the run folders' spans, which the shared start inflates, and the whole `bash
+.ci/run` 132 minutes, the planted faults 25 of them after the rows. `time` counted 763 CPU-minutes for the whole
+run, so eight cores need 95 minutes for it even when kept busy. The order of its runs showed where the end of the run goes. The tap and cancel runs and
+two model runs start first and hold six workers for 68 to 87 minutes, so the 20 trim samples run late, mostly
+after 60 minutes. The sfdr_tx_cm_high row is a project row, so its 265 ns one-tap run started only after the last
+trim sample had started, at 91 minutes, and ran alone for its last 9 minutes. The planted faults then ran with two
+workers each, so the DAC fault's three model bench runs, 12.5 minutes each, took two rounds: 24 minutes after the
+rows.
+
+Two changes shorten that end without changing a run; a schedule of the same runs at their CPU times, greedy on
+eight workers in signoff's order with the drawn tap's three runs first, ends at about 109 minutes with them, against
+about 120 without. The tap bench runs the TX CM 0.20 V deck after its own run at
+ss_cold, the row's only corner, so it ends with the tap runs instead of after the trims. The DAC fault, which
+must move a figure of the model, aims at a project row that holds the same figure as the locked model_cancel at
+typical alone (model_cancel_typ), so its rerun is one model bench run. Both came after that clean-clone run and are
+not in its times.
+
+The bar of 360 core-minutes and 60 minutes stays unmet. At the measured costs a run needs about 650 to 700
+core-minutes: the cancel bench 3 x 76, the tap bench 3 x 58, the trim samples about 150, the trimrange bench 45,
+and the rest under 100.
