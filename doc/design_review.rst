@@ -408,3 +408,10 @@ of its clean-clone run's folders, and hand runs on the netlists it extracted, fo
      - fixed: halving the step moves no tap gain by more than 0.005 % and no phase by more than 0.02 deg at any
        corner (make model-step)
      - make model-step; test_model_step; doc/notes, model_step
+   * - S-4
+     - Section 6.2 of the datasheet left out the trim bench's one-ring-turn average and fitted constant; a
+       production reading that follows its words depends on where its window opens.
+     - medium
+     - Section 6.2 names both.
+     - fixed
+     - datasheet, section 6.2
